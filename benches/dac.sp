@@ -1,0 +1,15 @@
+* channel_filter cutoff at each of the 32 trim codes
+.include filter_tb.spice
+
+.control
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  ac dec 40 1k 10meg
+  let gain_db = db(v(outp)-v(outn))
+  wrdata dac{$&k}.txt gain_db
+  let k = k + 1
+end
+.endc
+.end

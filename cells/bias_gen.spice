@@ -1,0 +1,96 @@
+* Constant-gm reference current
+.subckt bias_gen iout vdd vss
+
+* PMOS mirror
+XP1 pg pg vdd vdd sg13_lv_pmos w=16u l=8u ng=2  $ long for supply rejection
+XP2 nc pg vdd vdd sg13_lv_pmos w=16u l=8u ng=2  $ matches XP1
+
+* NMOS core, K = 4
+* The stacked diode XNC1 cascodes XN2 and XN3, so their drains no longer follow the supply.
+* Without it the NMOS drain-voltage dependence moves the current by about 3 % over the supply range.
+XNC1 nc nc ng vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode diode, as XN1
+XNC2 pg nc xd vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode for XN2
+* XN1 runs at the density of the transconductor pair at code 16 (1 uA per square at l=1u),
+* so its width is the core current in uA times 1 um.
+XN1 ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1  $ 4 uA at the pair density
+XN2 xd ng rs vss sg13_lv_nmos w=16u l=1u ng=4  $ K = 4 times XN1
+
+* Composite resistor, about 12.2 kOhm
+* 57 short rppd segments carry about 93 % of it and rsil the rest, so their first-order
+* temperature coefficients cancel the same way as in the degeneration of the cells.
+XRP1 rs r1 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP2 r1 r2 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP3 r2 r3 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP4 r3 r4 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP5 r4 r5 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP6 r5 r6 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP7 r6 r7 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP8 r7 r8 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP9 r8 r9 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP10 r9 r10 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP11 r10 r11 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP12 r11 r12 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP13 r12 r13 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP14 r13 r14 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP15 r14 r15 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP16 r15 r16 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP17 r16 r17 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP18 r17 r18 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP19 r18 r19 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP20 r19 r20 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP21 r20 r21 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP22 r21 r22 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP23 r22 r23 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP24 r23 r24 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP25 r24 r25 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP26 r25 r26 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP27 r26 r27 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP28 r27 r28 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP29 r28 r29 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP30 r29 r30 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP31 r30 r31 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP32 r31 r32 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP33 r32 r33 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP34 r33 r34 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP35 r34 r35 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP36 r35 r36 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP37 r36 r37 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP38 r37 r38 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP39 r38 r39 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP40 r39 r40 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP41 r40 r41 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP42 r41 r42 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP43 r42 r43 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP44 r43 r44 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP45 r44 r45 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP46 r45 r46 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP47 r46 r47 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP48 r47 r48 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP49 r48 r49 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP50 r49 r50 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP51 r50 r51 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP52 r51 r52 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP53 r52 r53 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP54 r53 r54 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP55 r54 r55 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP56 r55 r56 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP57 r56 rt vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRS1 rt s1 vss rsil w=1u l=40u  $ rsil share, +3100 ppm/K
+XRS2 s1 s2 vss rsil w=1u l=40u  $ rsil share
+XRS3 s2 vss vss rsil w=1u l=40u  $ rsil share
+
+* Output sink
+XN3 xo ng vss vss sg13_lv_nmos w=2u l=1u ng=1  $ half of XN1, 2 uA
+XNC3 iout nc xo vss sg13_lv_nmos w=2u l=1u ng=1  $ cascode, as XN3
+
+* Start-up
+* XPS holds st high while the core is off, and XN4 pulls it low once the core conducts.
+* XPS is kept weak because its current flows for as long as the supply is on.
+XPS1 st vss sp1 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up, about 0.15 uA for the stack
+XPS2 sp1 vss sp2 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
+XPS3 sp2 vss sp3 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
+XPS4 sp3 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
+XN4 st ng vss vss sg13_lv_nmos w=4u l=1u ng=1  $ copies XN1, far stronger than the pull-up
+XN5 pg st vss vss sg13_lv_nmos w=1u l=1u ng=1  $ injects into the PMOS diode until st falls
+
+.ends bias_gen

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation only, and a second
+set of cases came in afterwards. Each finding below gives the failing case, what it would have broken,
+the fix that is now in the design, and the bench or row of ``signoff/channel_filter.toml`` that covers
+it. No limit of the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The floating capacitors were sized as if each output carried the whole difference current. With
+       a floating capacitor seeing Gm·vid/2, the first values put the cutoff at 0.50 MHz at typical and
+       code 16, and noise integrated to 1 MHz took in the stopband.
+     - blocks the cutoff and noise rows
+     - Floating values are g·Gm/(2wp), 19.3 pF for C1 and C3 and 13.2 pF for C2 at Gm = 130 uS, less
+       the grounded share, the parasitics and on node 3 the 0.5 pF differential load
+       (``cells/cap_arrays.py``).
+     - ``ac`` bench, row ``lowpass_typical``
+   * - R2
+     - At slow_cold with the trim near code 31, vcm rose by 60 to 95 mV and left the PMOS loads 0.27 to
+       0.30 V against the 0.38 to 0.42 V they needed. The cell gain fell to about 30 and the ripple
+       reached 1.0 to 1.2 dB.
+     - blocks ripple, cutoff_held and thd at slow_cold
+     - Tails and the vcm replica's tail copy at V_DS,sat + 50 mV, loads at V_SD,sat about 0.25 V, and a
+       PMOS-diode load in cmfb_amp so that its output sits at the control devices' gate voltage.
+     - ``ac`` bench prints the smallest saturation margin and each node's common-mode error, run at
+       slow_cold codes 0 and 31; rows ``ripple`` and ``cutoff_held``
+   * - R3
+     - With floating capacitors only, a node's common mode saw about 0.3 pF a side against load gates of
+       0.35 to 0.8 pF, so 55 degrees at node 1 needed an amplifier gain of 0.008 to 0.033, and a 2%
+       mismatch then left 33 to 137 mV of common-mode error.
+     - risk to the CMFB phase margin and the mismatch rows
+     - About 2 pF of MIM from each side of every node to vss, and cmfb_amp driving only small control
+       devices beside fixed loads. Node 1, with three cells, was designed first.
+     - ``cmfb`` bench at codes 0 and 31 at every corner, row ``cmfb_phase_margin``; the ``ac`` bench's
+       common-mode errors
+   * - R4
+     - The first trim law (u = 0.0236, v = 0.0136) gave I16/I0 = 1.76, so with S of 0.45 to 0.5 code 0
+       reached only 0.754 to 0.775 of code 16 against 0.75.
+     - blocks trim_range_low, risk to trim_step
+     - Start from u = 0.0255 and v = 0.0140, refit u and v to S(code) simulated on gm_cell, and size the
+       DAC units for a mismatch of at most 1%.
+     - ``dac`` bench, rows ``trim_step``, ``trim_step_mismatch``, ``trim_range_low``, ``trim_range_high``
+   * - R5
+     - The THD budget used the square-law HD3 and assumed the ladder passed only three quarters of Gin's
+       distortion. In moderate inversion HD3 is 1.5 to 1.7 times larger, Gin's passes whole, and at
+       slow_cold Gin alone gave -36.8 dBc.
+     - blocks thd at slow_cold
+     - Loop cells at gm/Id of 10 or less at code 16, and gm_input with T about 0.6 at equal Gm. The
+       passband gain then moves by up to ±0.7 dB over the codes, which the datasheet states.
+     - ``thd`` bench at every corner, rows ``thd`` and ``thd_mismatch``
+   * - R6
+     - A cell's noise cannot be 2.3·4kT/Gm, because the pair alone gives 1.42 to 1.5 and the loads 1.1
+       to 2.1 more, and the seven cells' gains to the input sum to 9.5, not 7. At Gm = 80 uS the total
+       came to 109 to 125 uVrms.
+     - erodes the noise margin, loses the stretch row
+     - Gm raised to 130 uS, loads sized for the lower vcm, large gate areas for flicker.
+     - ``noise`` bench at 85 C at every corner, rows ``noise`` and ``noise_stretch``
+   * - S1
+     - Trim fixes Gm/C, so T/(1+T) scales with RC. A fast part (low R and C) trims to a low code, where
+       Gin's T falls to about 0.44 and (1+T)³ halves, and used at -20 C its pair runs no further from
+       weak inversion than at slow_cold. HD3 then approaches -40 dBc, and the locked thd rows run fast
+       silicon only at 85 C.
+     - risk to thd on fast parts in the cold
+     - Gin's degeneration sized with this case in view, and a row of the project's own.
+     - ``thd`` bench, row ``thd_fast_cold`` (fast_hot models at -20 C with the 27 C code held)

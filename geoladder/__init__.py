@@ -1,0 +1,1 @@
+"""Channel-select filter tools: measurements, the production trim procedure and ngspice runs."""

@@ -1,0 +1,81 @@
+"""The trim, noise and thd command benches: production trim on the transistors, then the row's measurement."""
+
+import argparse
+import math
+import os
+import sys
+
+from . import filterbench, measure, spice
+from .trim import search
+
+TARGET_HZ = 1e6
+THD_AMPLITUDE = 0.1  # 200 mVppd differential
+THD_FREQUENCY = 200e3
+THD_PERIODS = 12
+THD_KEPT = 5
+
+
+def trim(conditions):
+    """Run the production trim procedure at 27 C and 1.2 V, as the test floor does."""
+    floor = conditions.at(filterbench.TRIM_TEMP, filterbench.TRIM_VDD)
+
+    def cutoff(code):
+        freq, gain = filterbench.ac_response(floor, code, f"trim_code{code}")
+        return measure.cutoff_hz(freq, gain)
+
+    return search(cutoff, TARGET_HZ)
+
+
+def trim_figures(conditions):
+    record = trim(conditions)
+    freq, gain = filterbench.ac_response(conditions, record.code, "held")
+    cutoff = measure.cutoff_hz(freq, gain)
+    return {
+        "code": record.code,
+        "trim_cutoff_mhz": record.cutoff_hz / 1e6,
+        "trim_measurements": len(record.measured),
+        "f3db_mhz": cutoff / 1e6,
+        "cutoff_error_pct": abs(cutoff - TARGET_HZ) / TARGET_HZ * 100,
+        "dc_gain_db": measure.dc_gain_db(freq, gain),
+        "ripple_db": measure.ripple_db(freq, gain, cutoff),
+        "attenuation_3mhz_db": measure.attenuation_db(freq, gain, 3e6),
+    }
+
+
+def noise_figures(conditions):
+    record = trim(conditions)
+    total = filterbench.noise_total(conditions, record.code, "noise")
+    return {"code": record.code, "input_noise_uvrms": total * 1e6}
+
+
+def thd_figures(conditions):
+    record = trim(conditions)
+    time, signal = filterbench.transient(conditions, record.code, "thd", THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS)
+    return {"code": record.code, "thd_dbc": measure.thd_dbc(time, signal, THD_FREQUENCY, periods=THD_KEPT)}
+
+
+FIGURES = {"trim": trim_figures, "noise": noise_figures, "thd": thd_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="A command bench of the sign-off, or the same by hand at one corner.")
+    parser.add_argument("bench", choices=FIGURES)
+    parser.add_argument("--corner", default="typical", choices=spice.CORNERS, help="outside the sign-off only")
+    parser.add_argument("--folder", help="outside the sign-off only")
+    args = parser.parse_args(argv)
+    conditions = filterbench.Conditions.from_environment(args.corner, args.folder)
+    try:
+        found = FIGURES[args.bench](conditions)
+    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+"""Figures of the trim DAC sweep and of the start-up transients, from the files the benches write."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError, cutoff_hz, read_wrdata
+
+CODES = 32
+
+
+def trim_steps(cutoffs):
+    """Largest adjacent step in percent and the range ratios about code 16, from the 32 cutoffs in code order."""
+    values = np.asarray(cutoffs, dtype=float)
+    if values.shape != (CODES,):
+        raise MeasurementError(f"the trim sweep needs {CODES} cutoffs, one for each code, and has {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("every cutoff of the trim sweep must be a positive number")
+
+    # A falling step counts by its size, since the trim search needs a monotonic law.
+    steps = np.abs(np.diff(values)) / np.minimum(values[:-1], values[1:]) * 100
+    return {
+        "largest_step_pct": float(steps.max()),
+        "largest_step_code": int(steps.argmax()),
+        "lowest_cutoff_ratio": float(values[0] / values[16]),
+        "highest_cutoff_ratio": float(values[31] / values[16]),
+        "monotonic": int(bool(np.all(np.diff(values) > 0))),
+    }
+
+
+def settle_time(time, signal, after, tolerance):
+    """Time from `after` until the signal last leaves a band of +-tolerance about its final value."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.size < 10 or time.shape != signal.shape:
+        raise MeasurementError("a settling record needs at least 10 points of time and signal")
+    if not time[0] <= after < time[-1]:
+        raise MeasurementError(f"the settling point {after:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if tolerance <= 0:
+        raise MeasurementError("the settling band must be wider than zero")
+
+    # The final value is the mean of the last 5% of the record, which must lie inside the band itself.
+    tail = time >= time[-1] - 0.05 * (time[-1] - after)
+    final = signal[tail].mean()
+    if np.ptp(signal[tail]) > tolerance:
+        raise MeasurementError("the signal is still moving at the end of the record, so its settling time is unknown")
+
+    outside = np.nonzero((np.abs(signal - final) > tolerance) & (time >= after))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    return float(time[min(last + 1, time.size - 1)] - after)
+
+
+def dac_figures(folder):
+    cutoffs = []
+    for code in range(CODES):
+        freq, (gain,) = read_wrdata(Path(folder) / f"dac{code}.txt", 1)
+        cutoffs.append(cutoff_hz(freq, gain))
+    found = trim_steps(cutoffs)
+    found["cutoff_code0_mhz"] = cutoffs[0] / 1e6
+    found["cutoff_code16_mhz"] = cutoffs[16] / 1e6
+    found["cutoff_code31_mhz"] = cutoffs[31] / 1e6
+    return found
+
+
+def startup_figures(folder, vdd):
+    """settle_us for each ramp file, and the supply power of the last one after it has settled."""
+    found = {"settle_us": []}
+    files = sorted(Path(folder).glob("startup_*.txt"))
+    if not files:
+        raise MeasurementError(f"{folder} holds no startup_*.txt record")
+    for path in files:
+        time, (vcm, output_cm, supply, ramp_end) = read_wrdata(path, 4)
+        after = float(ramp_end[0])
+        worst = max(settle_time(time, vcm, after, 2e-3), settle_time(time, output_cm, after, 2e-3),
+                    settle_time(time, supply, after, 0.01 * abs(supply[-1])))
+        found["settle_us"].append(worst * 1e6)
+        window = time >= time[-1] - 10e-6
+        current = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+        found["power_mw"] = abs(current) * vdd * 1e3
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the dac and startup benches.")
+    parser.add_argument("what", choices=["dac", "startup"])
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "dac":
+            found = dac_figures(args.folder)
+        else:
+            vdd = os.environ.get("SIGNOFF_VDD")
+            if vdd is None:
+                raise MeasurementError("SIGNOFF_VDD is not set, so the supply power can't be computed")
+            found = startup_figures(args.folder, float(vdd))
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        for one in value if isinstance(value, list) else [value]:
+            if not math.isfinite(one):
+                print(f"error: {name} is not finite", file=sys.stderr)
+                return 1
+            print(f"{name} = {one:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+"""The whole-filter testbench: source, load and trim pins around channel_filter, run in ngspice."""
+
+import os
+import re
+from pathlib import Path
+
+from . import spice
+from .measure import read_wrdata
+
+ROOT = spice.ROOT
+LEAF_CELLS = ("ladder_core", "bias_gen", "trim_dac", "vcm_gen")
+TRIM_TEMP, TRIM_VDD = 27.0, 1.2
+
+SOURCE_OHMS = 1e3
+LOAD_FARADS = 1e-12
+
+
+class Conditions:
+    """Model cards and netlist for one run, from the sign-off's header where there is one."""
+
+    def __init__(self, header, netlist, folder):
+        self.header, self.netlist, self.folder = header, netlist, Path(folder)
+
+    @classmethod
+    def from_environment(cls, corner="typical", folder=None, seed=None):
+        """Inside a sign-off command bench, its header and netlist; elsewhere, the hand runner's cards and our own cells."""
+        if "SIGNOFF_HEADER" in os.environ:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            return cls(header, f'.include "{netlist}"\n', os.environ["SIGNOFF_DIR"])
+        netlist = "".join(f'.include "{ROOT}/cells/{name}.spice"\n' for name in LEAF_CELLS)
+        return cls(spice.header(corner, seed=seed), netlist, folder or ROOT / "build/hand/filter")
+
+    def at(self, temp=None, vdd=None):
+        """The same cards at another temperature or supply, as the trim at 27 C and 1.2 V needs."""
+        header = self.header
+        if temp is not None:
+            header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", header)
+            if count != 1:
+                raise ValueError("the model header has no single .temp card to change")
+        if vdd is not None:
+            header, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", header)
+            if count != 1:
+                raise ValueError("the model header has no single .param vdd card to change")
+        return Conditions(header, self.netlist, self.folder)
+
+
+def _bits(code):
+    from .trim import bits
+    return bits(code)
+
+
+def deck(conditions, code, analysis, source="dc 0 ac 1"):
+    """A deck of the filter at one trim code, with the analysis lines given as a .control body."""
+    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(_bits(code)))
+    return f"""* channel_filter at trim code {code}
+{conditions.header}{conditions.netlist}.include "{ROOT}/cells/channel_filter.spice"
+
+Vdd vdd 0 {{vdd}}
+{trims}
+
+* differential source about vcm through 1 kOhm a side
+Vsig sig 0 {source}
+Ep srcp vcm sig 0 0.5
+En srcn vcm sig 0 -0.5
+Rsp srcp inp {SOURCE_OHMS:g}
+Rsn srcn inn {SOURCE_OHMS:g}
+
+Xdut inp inn outp outn trim0 trim1 trim2 trim3 trim4 vcm vdd 0 channel_filter
+
+* sampling ADC load
+Clp outp 0 {LOAD_FARADS:g}
+Cln outn 0 {LOAD_FARADS:g}
+
+.control
+{analysis}
+.endc
+.end
+"""
+
+
+def ac_response(conditions, code, name):
+    """(freq, gain_db) of v(outp, outn) over v(sig) at one code."""
+    analysis = f"ac dec 40 1k 10meg\nlet gain_db = db(v(outp)-v(outn))\nwrdata {name}.txt gain_db"
+    spice.run(deck(conditions, code, analysis), conditions.folder, name)
+    freq, (gain,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
+    return freq, gain
+
+
+def noise_total(conditions, code, name, start=1e3, stop=1e6):
+    """Input-referred noise integrated from start to stop, in V rms, and the spectrum file."""
+    analysis = (f"noise v(outp,outn) vsig dec 20 {start:g} {stop:g}\n"
+                f"wrdata {name}_density.txt noise1.inoise_spectrum\n"
+                "print noise2.inoise_total")
+    log = spice.run(deck(conditions, code, analysis), conditions.folder, name)
+    found = re.findall(r"(?m)^noise2\.inoise_total\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the noise run printed no single inoise_total; see {conditions.folder / (name + '.log')}")
+    return float(found[0])
+
+
+def transient(conditions, code, name, amplitude, frequency, periods):
+    """(time, v(outp, outn)) for a sine of the given peak differential amplitude."""
+    stop = periods / frequency
+    analysis = f"tran {1 / frequency / 400:g} {stop:g} 0 {1 / frequency / 200:g}\nlet vout = v(outp)-v(outn)\nwrdata {name}.txt vout"
+    text = deck(conditions, code, analysis, source=f"dc 0 sin(0 {amplitude:g} {frequency:g})")
+    spice.run(text, conditions.folder, name)
+    time, (signal,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
+    return time, signal

@@ -1,0 +1,113 @@
+"""ngspice runs for hand benches and for the command benches of the sign-off."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = {
+    "typical": {"process": "tt", "vdd": 1.2, "temp": 27, "passives": "typ"},
+    "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -20, "passives": "wcs"},
+    "fast_hot": {"process": "ff", "vdd": 1.32, "temp": 85, "passives": "bcs"},
+}
+
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
+                    r"Unable to open input file|no such command|Undefined parameter|is not a valid .* line|"
+                    r"Too (few|many) parameters for subcircuit|measure .* failed", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner="typical", vdd=None, temp=None, seed=None):
+    """Model, temperature and supply cards, the same as the sign-off writes for its command benches."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    values = CORNERS[corner]
+    end = "_mismatch" if seed else ""
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    passives = values["passives"]
+    lines = [
+        f".lib {folder}/cornerMOSlv.lib mos_{values['process']}{end}",
+        f".lib {folder}/cornerRES.lib res_{passives}{end}",
+        f".lib {folder}/cornerCAP.lib cap_{passives}{end}",
+        f".option seed={seed or 1}",
+        f".temp {values['temp'] if temp is None else temp}",
+        f".param vdd={values['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_up_file(folder):
+    """The kit's start-up file with one thread a run."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    text = kit.read_text() + "\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck_text, folder, name="run", minutes=30):
+    """Run a whole deck in folder and return the log. Any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+    if not (folder / ".spiceinit").exists() and "SPICE_USERINIT_DIR" not in os.environ:
+        start_up_file(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or (found := ERRORS.search(log)):
+        cause = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{deck}: ngspice failed ({cause}); see {folder / (name + '.log')}")
+    return log
+
+
+def values(log):
+    """{name: value} of every 'name = number' line."""
+    found = {}
+    for name, word in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
+        found[name.lower()] = float(word)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a hand bench at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typical", choices=CORNERS)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a .param placed after the deck's own, so it wins")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    deck = Path(args.deck).resolve()
+    folder = Path(args.folder or ROOT / "build/hand" / f"{deck.stem}-{args.corner}")
+    body = deck.read_text().split("\n", 1)
+    text = (body[0] + "\n" + header(args.corner, args.vdd, args.temp, args.seed)
+            + body[1].replace("$ROOT", str(ROOT)))
+    extra = "".join(f".param {pair}\n" for pair in args.param)
+    text = re.sub(r"(?im)^\.end\s*$", lambda match: extra + ".end", text) if extra else text
+    # Relative includes are resolved against the deck's own folder.
+    text = re.sub(r"(?im)^(\.include\s+)(['\"]?)(?!/)([^'\"\s]+)", lambda m: f"{m[1]}{m[2]}{deck.parent / m[3]}", text)
+    try:
+        log = run(text, folder)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    sys.stdout.write(log)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

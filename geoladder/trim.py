@@ -1,0 +1,120 @@
+"""Production trim of the filter's cutoff through its 5-bit code.
+
+We measure the cutoff at codes 0, 16 and 31 and fit ln f as a quadratic in the code through those
+three points. The DAC's law, (1 + u·k)/(1 - v·k) raised to the trim sensitivity, makes ln f nearly
+linear in the code with a mild curvature, which the quadratic follows to within a third of a step, so
+the predicted code is at most one away from the best one and measuring its neighbours settles it.
+"""
+
+import math
+import numbers
+from dataclasses import dataclass
+
+import numpy as np
+
+CODES = 32
+BITS = 5
+FIT_CODES = (0, 16, 31)
+TARGET_HZ = 1.0e6
+
+
+@dataclass(frozen=True)
+class TrimRecord:
+    code: int
+    cutoff_hz: float
+    error_pct: float
+    measured: tuple
+    target_hz: float
+    estimate: int
+    out_of_range: bool
+
+    @property
+    def bits(self):
+        return bits(self.code)
+
+
+def check_code(code):
+    """Return code as an int, or raise ValueError unless it is an integer from 0 to 31."""
+    if not isinstance(code, numbers.Integral) or isinstance(code, bool):
+        raise ValueError(f"trim code must be an integer, not {code!r}")
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} lies outside 0 to {CODES - 1}")
+    return int(code)
+
+
+def bits(code):
+    """Trim pins trim0..trim4 of a code, LSB first."""
+    code = check_code(code)
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def _cutoff(measure, code):
+    value = measure(code)
+    if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"the cutoff measured at code {code} is {value!r}, not a positive finite frequency")
+    return float(value)
+
+
+def _check_monotonic(measured):
+    ordered = sorted(measured.items())
+    for (low_code, low), (high_code, high) in zip(ordered, ordered[1:]):
+        if high <= low:
+            raise ValueError(f"the cutoff does not rise with the code: {low:.6g} Hz at code {low_code} and "
+                             f"{high:.6g} Hz at code {high_code}, so the filter or its trim DAC is broken")
+
+
+def _nearest(codes, cutoffs, target):
+    """Code whose cutoff lies nearest the target, the lower one on a tie."""
+    errors = np.abs(np.asarray(cutoffs, dtype=float) - target)
+    return int(codes[int(np.argmin(errors))])
+
+
+def fit_estimate(measured, target_hz):
+    """Code nearest the target on the quadratic fit of ln f through the three fit codes."""
+    codes = np.array(FIT_CODES, dtype=float)
+    coefficients = np.polyfit(codes, np.log([measured[code] for code in FIT_CODES]), 2)
+    everywhere = np.arange(CODES)
+    return _nearest(everywhere, np.exp(np.polyval(coefficients, everywhere)), target_hz)
+
+
+def search(measure, target_hz=TARGET_HZ):
+    """Find the code whose measured cutoff is nearest target_hz.
+
+    measure(code) returns the cutoff in Hz at a code. It is called at most six times.
+    """
+    if not isinstance(target_hz, numbers.Real) or not math.isfinite(target_hz) or target_hz <= 0:
+        raise ValueError(f"the target cutoff must be a positive frequency, not {target_hz!r}")
+    target_hz = float(target_hz)
+
+    # Fit points
+    measured = {}
+    for code in FIT_CODES:
+        measured[code] = _cutoff(measure, code)
+    _check_monotonic(measured)
+
+    # Out of reach
+    lowest, highest = measured[FIT_CODES[0]], measured[FIT_CODES[-1]]
+    out_of_range = not lowest <= target_hz <= highest
+    if out_of_range:
+        estimate = FIT_CODES[0] if target_hz < lowest else FIT_CODES[-1]
+    else:
+        estimate = fit_estimate(measured, target_hz)
+
+        # Estimate and neighbours
+        for code in (estimate, estimate - 1, estimate + 1):
+            if 0 <= code < CODES and code not in measured:
+                measured[code] = _cutoff(measure, code)
+        _check_monotonic(measured)
+
+    ordered = sorted(measured)
+    code = estimate if out_of_range else _nearest(ordered, [measured[c] for c in ordered], target_hz)
+    cutoff = measured[code]
+    return TrimRecord(
+        code=code,
+        cutoff_hz=cutoff,
+        error_pct=100 * (cutoff - target_hz) / target_hz,
+        measured=tuple(measured.items()),
+        target_hz=target_hz,
+        estimate=estimate,
+        out_of_range=out_of_range,
+    )

@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from geoladder.figures import startup_figures, trim_steps, settle_time
+from geoladder.measure import MeasurementError
+
+
+def law(u=0.0255, v=0.0140, exponent=0.5):
+    codes = np.arange(32)
+    return 1e6 * ((1 + u * codes) / (1 - v * codes)) ** exponent
+
+
+def test_steps_of_a_known_law():
+    cutoffs = law()
+    found = trim_steps(cutoffs)
+    steps = np.diff(cutoffs) / cutoffs[:-1] * 100
+    assert found["largest_step_pct"] == pytest.approx(steps.max(), rel=1e-9)
+    assert found["lowest_cutoff_ratio"] == pytest.approx(cutoffs[0] / cutoffs[16])
+    assert found["highest_cutoff_ratio"] == pytest.approx(cutoffs[31] / cutoffs[16])
+    assert found["lowest_cutoff_ratio"] < 1 < found["highest_cutoff_ratio"]
+    assert found["monotonic"] == 1
+
+
+@pytest.mark.parametrize("where", [3, 27])
+def test_one_large_step_is_found_wherever_it_lies(where):
+    cutoffs = law()
+    cutoffs[where + 1:] *= 1.04
+    found = trim_steps(cutoffs)
+    assert found["largest_step_code"] == where
+    assert found["largest_step_pct"] > 4
+
+
+def test_a_falling_step_counts_by_its_size():
+    cutoffs = law()
+    cutoffs[10] = cutoffs[9] * 0.97
+    found = trim_steps(cutoffs)
+    assert found["monotonic"] == 0
+    assert found["largest_step_pct"] == pytest.approx(max(3 / 0.97, (cutoffs[11] / cutoffs[10] - 1) * 100), rel=1e-6)
+
+
+@pytest.mark.parametrize("cutoffs", [law()[:31], np.r_[law()[:31], np.nan], np.r_[law()[:31], -1.0]])
+def test_a_short_or_broken_sweep_fails(cutoffs):
+    with pytest.raises(MeasurementError):
+        trim_steps(cutoffs)
+
+
+def first_order(time, start, final, tau, after):
+    return np.where(time < after, start, final + (start - final) * np.exp(-(time - after) / tau))
+
+
+def test_settling_of_a_first_order_step():
+    time = np.linspace(0, 100e-6, 20001)
+    signal = first_order(time, 0.0, 0.6, 2e-6, 10e-6)
+    # 0.6 V settles into 2 mV after tau*ln(300)
+    assert settle_time(time, signal, 10e-6, 2e-3) == pytest.approx(2e-6 * np.log(300), rel=0.01)
+
+
+def test_settling_is_measured_from_the_given_point_and_either_sign():
+    time = np.linspace(0, 100e-6, 20001)
+    rising = first_order(time, 0.0, 0.6, 2e-6, 10e-6)
+    falling = first_order(time, 1.2, 0.6, 2e-6, 10e-6)
+    assert settle_time(time, rising, 10e-6, 2e-3) == pytest.approx(settle_time(time, falling, 10e-6, 2e-3), rel=0.01)
+    assert settle_time(time, rising, 5e-6, 2e-3) == pytest.approx(5e-6 + 2e-6 * np.log(300), rel=0.01)
+
+
+def test_a_late_glitch_sets_the_settling_time():
+    time = np.linspace(0, 100e-6, 20001)
+    signal = np.full_like(time, 0.6)
+    signal[(time > 40e-6) & (time < 41e-6)] += 0.01
+    assert settle_time(time, signal, 10e-6, 2e-3) == pytest.approx(31e-6, abs=0.1e-6)
+
+
+def test_a_signal_still_moving_fails():
+    time = np.linspace(0, 100e-6, 2001)
+    with pytest.raises(MeasurementError):
+        settle_time(time, time * 1e3, 10e-6, 2e-3)
+
+
+def test_a_point_outside_the_record_fails():
+    time = np.linspace(0, 100e-6, 2001)
+    with pytest.raises(MeasurementError):
+        settle_time(time, np.ones_like(time), 200e-6, 2e-3)
+
+
+def test_startup_figures_need_a_record(tmp_path):
+    with pytest.raises(MeasurementError):
+        startup_figures(tmp_path, 1.2)
+
+
+def test_startup_power_and_settling_from_a_record(tmp_path):
+    time = np.linspace(0, 100e-6, 4001)
+    vcm = first_order(time, 0.0, 0.6, 2e-6, 10e-6)
+    supply = first_order(time, 0.0, 500e-6, 1e-6, 10e-6)
+    rows = np.column_stack([time, vcm, time, vcm, time, supply, time, np.full_like(time, 10e-6)])
+    np.savetxt(tmp_path / "startup_0.txt", rows)
+    found = startup_figures(tmp_path, 1.2)
+    assert found["power_mw"] == pytest.approx(0.6, rel=1e-3)
+    assert found["settle_us"] == [pytest.approx(2 * np.log(300), rel=0.02)]
