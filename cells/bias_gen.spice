@@ -6,17 +6,18 @@ XP1 pg pg vdd vdd sg13_lv_pmos w=16u l=8u ng=2  $ long for supply rejection
 XP2 nc pg vdd vdd sg13_lv_pmos w=16u l=8u ng=2  $ matches XP1
 
 * NMOS core, K = 4
-* The stacked diode XNC1 cascodes XN2 and XN3, so their drains no longer follow the supply.
-* Without it the NMOS drain-voltage dependence moves the current by about 3 % over the supply range.
+* The stacked diode XNC1 cascodes XN2 and XN3 so that their drains do not follow the supply.
+* NMOS current in this kit rises 10 to 15 % for 0.3 V more drain voltage in weak inversion.
 XNC1 nc nc ng vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode diode, as XN1
 XNC2 pg nc xd vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode for XN2
-* XN1 runs at the density of the transconductor pair at code 16 (1 uA per square at l=1u),
-* so its width is the core current in uA times 1 um.
-XN1 ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1  $ 4 uA at the pair density
-XN2 xd ng rs vss sg13_lv_nmos w=16u l=1u ng=4  $ K = 4 times XN1
+* XN1 runs at the current density of the transconductor pair at code 16 (1 uA per square
+* assumed), so its W/L is the core current in uA divided by that density. XN1 to XN3 use
+* l=2u, twice the pair length, to halve the mismatch of the output current.
+XN1 ng ng vss vss sg13_lv_nmos w=6u l=2u ng=2  $ 3.2 uA at about the pair density
+XN2 xd ng rs vss sg13_lv_nmos w=24u l=2u ng=8  $ K = 4 times XN1
 
-* Composite resistor, about 12.2 kOhm
-* 57 short rppd segments carry about 93 % of it and rsil the rest, so their first-order
+* Composite resistor, about 17.9 kOhm
+* 84 short rppd segments carry about 93 % of it and rsil the rest, so their first-order
 * temperature coefficients cancel the same way as in the degeneration of the cells.
 XRP1 rs r1 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
 XRP2 r1 r2 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
@@ -74,14 +75,43 @@ XRP53 r52 r53 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
 XRP54 r53 r54 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
 XRP55 r54 r55 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
 XRP56 r55 r56 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
-XRP57 r56 rt vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP57 r56 r57 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP58 r57 r58 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP59 r58 r59 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP60 r59 r60 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP61 r60 r61 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP62 r61 r62 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP63 r62 r63 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP64 r63 r64 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP65 r64 r65 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP66 r65 r66 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP67 r66 r67 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP68 r67 r68 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP69 r68 r69 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP70 r69 r70 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP71 r70 r71 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP72 r71 r72 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP73 r72 r73 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP74 r73 r74 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP75 r74 r75 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP76 r75 r76 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP77 r76 r77 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP78 r77 r78 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP79 r78 r79 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP80 r79 r80 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP81 r80 r81 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP82 r81 r82 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP83 r82 r83 vss rppd w=1u l=0.5u  $ -220 ppm/K segment
+XRP84 r83 rt vss rppd w=1u l=0.5u  $ -220 ppm/K segment
 XRS1 rt s1 vss rsil w=1u l=40u  $ rsil share, +3100 ppm/K
 XRS2 s1 s2 vss rsil w=1u l=40u  $ rsil share
-XRS3 s2 vss vss rsil w=1u l=40u  $ rsil share
+XRS3 s2 s3 vss rsil w=1u l=40u  $ rsil share
+XRS4 s3 s4 vss rsil w=1u l=40u  $ rsil share
+XRS5 s4 vss vss rsil w=1u l=10u  $ rsil share
 
 * Output sink
-XN3 xo ng vss vss sg13_lv_nmos w=2u l=1u ng=1  $ half of XN1, 2 uA
-XNC3 iout nc xo vss sg13_lv_nmos w=2u l=1u ng=1  $ cascode, as XN3
+XN3 xo ng vss vss sg13_lv_nmos w=6u l=2u ng=2  $ as XN1, same length because the kit's Vth falls with length
+XNC3 iout nc xo vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode, as XNC1
 
 * Start-up
 * XPS holds st high while the core is off, and XN4 pulls it low once the core conducts.
@@ -90,7 +120,7 @@ XPS1 st vss sp1 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up, about 0.15 
 XPS2 sp1 vss sp2 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
 XPS3 sp2 vss sp3 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
 XPS4 sp3 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
-XN4 st ng vss vss sg13_lv_nmos w=4u l=1u ng=1  $ copies XN1, far stronger than the pull-up
+XN4 st ng vss vss sg13_lv_nmos w=4u l=1u ng=1  $ far stronger than the pull-up
 XN5 pg st vss vss sg13_lv_nmos w=1u l=1u ng=1  $ injects into the PMOS diode until st falls
 
 .ends bias_gen

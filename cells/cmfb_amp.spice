@@ -4,15 +4,14 @@
 .subckt cmfb_amp sense vcm ctrl ibias vdd vss
 
 * tail
-XM1 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ unit copy of the cell's bias diode
-XM2 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ two units, 8 uA at code 16
+XM1 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ one unit, 4 uA at code 16
 
-* pair
-XM3 nsense sense tail vss sg13_lv_nmos w=4u l=2u ng=1  $ low gain, gm/Id about 14 at 4 uA
-XM4 ctrl vcm tail vss sg13_lv_nmos w=4u l=2u ng=1  $ matched to XM3
+* pair at the cell's pair density, so the tail tracks the cell's tail through vcm
+XM3 nsense sense tail vss sg13_lv_nmos w=1.5u l=4u ng=1  $ quarter of a cell pair device at 2 uA
+XM4 ctrl vcm tail vss sg13_lv_nmos w=1.5u l=4u ng=1  $ matched to XM3
 
 * diode loads
-XM5 nsense nsense vdd vdd sg13_lv_pmos w=5u l=4u ng=1  $ balances XM6
-XM6 ctrl ctrl vdd vdd sg13_lv_pmos w=5u l=4u ng=1  $ same size as the cell's control devices
+XM5 nsense nsense vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ balances XM6
+XM6 ctrl ctrl vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ half of a control device, gm/Id about 11 for headroom
 
 .ends cmfb_amp

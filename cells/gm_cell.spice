@@ -1,5 +1,6 @@
 * gm_cell: degenerated NMOS transconductor for the ladder loops
-* ibias takes the trim current into a w=4u l=2u diode. vcm drives gates only.
+* ibias takes the trim current into a w=4u l=2u diode, and cmfb_amp gets its tail bias as that diode's gate voltage.
+* vcm drives gates only.
 
 .subckt gm_cell inp inn outp outn ibias vcm vdd vss
 
@@ -13,17 +14,21 @@ XT5 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ tail unit
 XT6 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ tail unit
 XT7 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ tail unit
 XT8 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ tail unit
-XT9 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ ninth unit returns the cascode bias current
+XT9 tail ibias vss vss sg13_lv_nmos w=2u l=2u ng=1  $ half unit, the units run 6% low at the tail V_DS
 
-* load reference
+* load reference, held at the tail V_DS by a quarter replica of one half
 XR0 r0 ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ one tail unit
-XQ nload vcm q0 vss sg13_lv_nmos w=3u l=4u ng=1  $ quarter of a pair device, holds XR0 at the tail V_DS
 XRQ q0 r0 vss rppd w=1u l=19u  $ four times Rdeg
-XP0 nload nload vdd vdd sg13_lv_pmos w=10u l=8u ng=1  $ PMOS unit, gm/Id about 7
+XQ x vcm q0 vss sg13_lv_nmos w=3u l=4u ng=1  $ quarter of a pair device
+XP0 x nload vdd vdd sg13_lv_pmos w=10.5u l=8u ng=1  $ PMOS unit plus 5% for the shift current
+XRL x nload vss rhigh w=0.5u l=123u  $ 400 kOhm, lifts x above the diode gate by about 0.1 V
+XSL nload ibias vss vss sg13_lv_nmos w=0.5u l=8u ng=1  $ small shift current, adds little to the load reference
 
 * cascode bias, referred to the tail node so it follows the input common mode
-XP1 ncas nload vdd vdd sg13_lv_pmos w=10u l=8u ng=1  $ one PMOS unit
-XMD ncas ncas tail vss sg13_lv_nmos w=1u l=4u ng=1  $ sets the pair V_DS
+XR2 nw ibias vss vss sg13_lv_nmos w=0.5u l=8u ng=1  $ small current, the cascode bias only needs a voltage
+XP2 nw nw vdd vdd sg13_lv_pmos w=2u l=8u ng=1  $ low density, low V_SD,sat
+XP1 ncas nw vdd vdd sg13_lv_pmos w=2u l=8u ng=1  $ copy of XP2
+XMD ncas ncas tail vss sg13_lv_nmos w=0.2u l=16u ng=1  $ narrow and long, sets the pair V_DS at 0.2 uA
 
 * input pair
 XM1 d1 inp s1 vss sg13_lv_nmos w=12u l=4u ng=2  $ gm/Id 10 at 16 uA
@@ -46,14 +51,14 @@ XRB6 b5 b6 vss rppd w=1u l=0.5u  $ head-dominated segment
 XRB7 b6 tail vss rppd w=1u l=0.5u  $ head-dominated segment
 
 * cascodes
-XC1 outn ncas d1 vss sg13_lv_nmos w=40u l=1u ng=4  $ weak inversion, low V_DS,sat
-XC2 outp ncas d2 vss sg13_lv_nmos w=40u l=1u ng=4  $ weak inversion, low V_DS,sat
+XC1 outn ncas d1 vss sg13_lv_nmos w=64u l=1u ng=8  $ weak inversion, low V_DS,sat
+XC2 outp ncas d2 vss sg13_lv_nmos w=64u l=1u ng=8  $ weak inversion, low V_DS,sat
 
 * fixed loads and control devices
-XL1 outp nload vdd vdd sg13_lv_pmos w=30u l=8u ng=3  $ three PMOS units, 12 uA
-XL2 outn nload vdd vdd sg13_lv_pmos w=30u l=8u ng=3  $ three PMOS units, 12 uA
-XK1 outp ctrl vdd vdd sg13_lv_pmos w=5u l=4u ng=1  $ copy of the CMFB diode, 4 uA
-XK2 outn ctrl vdd vdd sg13_lv_pmos w=5u l=4u ng=1  $ copy of the CMFB diode, 4 uA
+XL1 outp nload vdd vdd sg13_lv_pmos w=32u l=8u ng=4  $ 3.2 PMOS units, 12 uA
+XL2 outn nload vdd vdd sg13_lv_pmos w=32u l=8u ng=4  $ 3.2 PMOS units, 12 uA
+XK1 outp ctrlg vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ two CMFB diodes, 4 uA
+XK2 outn ctrlg vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ two CMFB diodes, 4 uA
 
 * common-mode sense
 XS1 outp sense vss rhigh w=0.5u l=1200u  $ about 4 MOhm
@@ -61,5 +66,6 @@ XS2 outn sense vss rhigh w=0.5u l=1200u  $ about 4 MOhm
 XF1 outp sense cap_cmim w=8u l=8u  $ bypasses the sense pole
 XF2 outn sense cap_cmim w=8u l=8u  $ bypasses the sense pole
 XA sense vcm ctrl ibias vdd vss cmfb_amp
+XRB ctrl ctrlg vss rppd w=1u l=0.5u  $ 200 Ohm link, the CMFB testbench opens the loop here
 
 .ends gm_cell

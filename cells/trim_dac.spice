@@ -6,10 +6,10 @@
 * With NR, NB, NXG, NS, NG, NO the fingers of XPR, XPB, XPXG, XPS, XPG, XPO:
 *   v = NG / (32 NS) = 9 / 640 = 0.01406
 *   u + v = NO NXG / (32 NS NB) = 20 * 14 / (32 * 20 * 11) = 0.03977, so u = 0.02571
-* and Ibase = Iref NB / NR.
+* and Ibase = Iref NB / NR = Iref 11 / 16.
 
 * Reference input
-XPR iref iref vdd vdd sg13_lv_pmos w=10u l=4u ng=10  $ 10 units, 0.2 uA each
+XPR iref iref vdd vdd sg13_lv_pmos w=16u l=4u ng=16  $ 16 units, 0.2 uA each
 XPXG vc iref vdd vdd sg13_lv_pmos w=14u l=4u ng=14  $ Ix + gamma Ibase, 14 units
 XPG vc sum vdd vdd sg13_lv_pmos w=9u l=4u ng=9  $ gamma times the DAC share, 9 units
 

@@ -33,8 +33,10 @@ vl8 ib8 n8 0
 XL8 n8 n8 0 0 sg13_lv_nmos w=4u l=2u ng=1
 
 .control
+* Results live in the constant plot, because every reset and op opens a new plot.
 let current = vector(32)
 let outputs = vector(8)
+let supply_middle = vector(1)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$c
   reset
@@ -42,23 +44,30 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let current[$c] = i(vl1)*1e6
   let value = current[$c]
   echo "i_code$c = $&value"
-  if $c = 16
-    let outputs[0] = i(vl1)
-    let outputs[1] = i(vl2)
-    let outputs[2] = i(vl3)
-    let outputs[3] = i(vl4)
-    let outputs[4] = i(vl5)
-    let outputs[5] = i(vl6)
-    let outputs[6] = i(vl7)
-    let outputs[7] = i(vl8)
-    let supply_middle = -i(vdd)*1e6
-  end
-  if $c = 31
-    let pin_top = v(n1)
-    let supply_top = -i(vdd)*1e6
-    let drop_top = v(vdd) - v(ib1)
-  end
 end
+
+* Eight outputs at code 16
+alterparam code=16
+reset
+op
+let supply_middle[0] = vdd#branch*(-1e6)
+let outputs[0] = i(vl1)
+let outputs[1] = i(vl2)
+let outputs[2] = i(vl3)
+let outputs[3] = i(vl4)
+let outputs[4] = i(vl5)
+let outputs[5] = i(vl6)
+let outputs[6] = i(vl7)
+let outputs[7] = i(vl8)
+
+* Headroom and supply at code 31
+alterparam code=31
+reset
+op
+let pin_top = v(n1)
+let drop_top = v(vdd) - v(ib1)
+let supply_top = vdd#branch*(-1e6)
+let margin_top = drop_top - max(abs(@n.xdac.xpo1.nsg13_lv_pmos[vdss]), abs(@n.xdac.xpb1.nsg13_lv_pmos[vdss]))
 
 * Figures
 let upper = current[1,31]
@@ -74,8 +83,9 @@ echo "smallest_step_pct = $&smallest_step_pct"
 echo "ratio_0_16 = $&ratio_0_16"
 echo "ratio_31_16 = $&ratio_31_16"
 echo "spread_16_pct = $&spread_16_pct"
-echo "pin_top = $&pin_top"
-echo "source_drop_31 = $&drop_top"
+echo "pin_v_31 = $&pin_top"
+echo "source_drop_v_31 = $&drop_top"
+echo "saturation_margin_v_31 = $&margin_top"
 echo "supply_ua_16 = $&supply_middle"
 echo "supply_ua_31 = $&supply_top"
 .endc

@@ -1,0 +1,88 @@
+vcm over codes and its output resistance
+.include ../../cells/bias_gen.spice
+.include ../../cells/trim_dac.spice
+.include ../../cells/vcm_gen.spice
+.param code=16
+
+vdd vdd 0 {vdd}
+XBIAS iref vdd 0 bias_gen
+XDAC iref trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 trim_dac
+XVCM ib8 vcm vdd 0 vcm_gen
+
+* Trim bits
+vt0 trim0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vt1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+
+* Input cell stand-in on ib1
+* Tail at the bias diode's density, pair at the assumed pair density, 2.9 kOhm per side.
+XIN ib1 ib1 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XINT it ib1 0 0 sg13_lv_nmos w=42u l=2u ng=10
+RINP it isp 2.9k
+RINN it isn 2.9k
+XINP pd vcm isp 0 sg13_lv_nmos w=21u l=1u ng=4
+XINN pd vcm isn 0 sg13_lv_nmos w=21u l=1u ng=4
+
+* Loop cell stand-in on ib2, 1.3 kOhm per side
+XLC ib2 ib2 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XLCT ltail ib2 0 0 sg13_lv_nmos w=32u l=2u ng=8
+RLCP ltail lsp 1.3k
+RLCN ltail lsn 1.3k
+XLCP pd vcm lsp 0 sg13_lv_nmos w=16u l=1u ng=4
+XLCN pd vcm lsn 0 sg13_lv_nmos w=16u l=1u ng=4
+vpd pd 0 {vdd-0.35}
+
+* Other cells' bias diodes
+XL3 ib3 ib3 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL4 ib4 ib4 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL5 ib5 ib5 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL6 ib6 ib6 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL7 ib7 ib7 0 0 sg13_lv_nmos w=4u l=2u ng=1
+
+* Loads on vcm
+* Seven CMFB inputs and the stage in front through its 1 kOhm source resistance.
+CCMFB vcm 0 0.35p
+RFRONT vcm front 1k
+CFRONT front 0 1p
+itest 0 vcm dc 0 ac 1
+
+.control
+* Results live in the constant plot, because every reset and op opens a new plot.
+let vcm_code = vector(3)
+let margin_input = vector(3)
+let margin_loop = vector(3)
+let index = 0
+foreach c 0 16 31
+  alterparam code=$c
+  reset
+  op
+  let vcm_code[index] = v(vcm)
+  let margin_input[index] = v(it) - @n.xint.nsg13_lv_nmos[vdss]
+  let margin_loop[index] = v(ltail) - @n.xlct.nsg13_lv_nmos[vdss]
+  let index = index + 1
+end
+let vcm_0 = vcm_code[0]
+let vcm_16 = vcm_code[1]
+let vcm_31 = vcm_code[2]
+let input_tail_margin_min = vecmin(margin_input)
+let input_tail_margin_max = vecmax(margin_input)
+let loop_tail_margin_min = vecmin(margin_loop)
+echo "vcm_0 = $&vcm_0"
+echo "vcm_16 = $&vcm_16"
+echo "vcm_31 = $&vcm_31"
+echo "input_tail_margin_min = $&input_tail_margin_min"
+echo "input_tail_margin_max = $&input_tail_margin_max"
+echo "loop_tail_margin_min = $&loop_tail_margin_min"
+
+* Output resistance at code 16
+alterparam code=16
+reset
+ac dec 10 100 100meg
+let z = mag(v(vcm))
+meas ac rout_ohm find z at=1e3
+meas ac rout_1mhz_ohm find z at=1e6
+meas ac zpeak_ohm max z
+.endc
+.end
