@@ -32,7 +32,7 @@ set closed_plot = $curplot
 alterparam hold1 = 1
 reset
 ac dec 40 10k 1g
-let loop1 = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2/$closed_plot.closed - 1
+let loop1 = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2/{$closed_plot}.closed - 1
 let loop1_db = db(loop1)
 let loop1_deg = 180/pi*cph(loop1)
 meas ac unity1_hz when loop1_db=0 fall=1
@@ -52,7 +52,7 @@ set closed_plot = $curplot
 alterparam hold2 = 1
 reset
 ac dec 40 10k 1g
-let loop2 = (v(xdut.xcore.n2p) + v(xdut.xcore.n2n))/2/$closed_plot.closed - 1
+let loop2 = (v(xdut.xcore.n2p) + v(xdut.xcore.n2n))/2/{$closed_plot}.closed - 1
 let loop2_db = db(loop2)
 let loop2_deg = 180/pi*cph(loop2)
 meas ac unity2_hz when loop2_db=0 fall=1
@@ -72,7 +72,7 @@ set closed_plot = $curplot
 alterparam hold3 = 1
 reset
 ac dec 40 10k 1g
-let loop3 = (v(outp) + v(outn))/2/$closed_plot.closed - 1
+let loop3 = (v(outp) + v(outn))/2/{$closed_plot}.closed - 1
 let loop3_db = db(loop3)
 let loop3_deg = 180/pi*cph(loop3)
 meas ac unity3_hz when loop3_db=0 fall=1

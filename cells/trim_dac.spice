@@ -29,15 +29,15 @@ XNC4 c4 dg vss vss sg13_lv_nmos w=64u l=24u ng=16  $ 16 units of 4u/24u
 
 * Steering
 XNS0 c0 on0 sum vss sg13_lv_nmos w=2u l=1u ng=1  $ 1 cascode unit, as XNDC
-XND0 vdd trimb0 c0 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
+XNDUMP0 vdd trimb0 c0 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
 XNS1 c1 on1 sum vss sg13_lv_nmos w=4u l=1u ng=2  $ 2 cascode units, as XNDC
-XND1 vdd trimb1 c1 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
+XNDUMP1 vdd trimb1 c1 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
 XNS2 c2 on2 sum vss sg13_lv_nmos w=8u l=1u ng=4  $ 4 cascode units, as XNDC
-XND2 vdd trimb2 c2 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
+XNDUMP2 vdd trimb2 c2 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
 XNS3 c3 on3 sum vss sg13_lv_nmos w=16u l=1u ng=8  $ 8 cascode units, as XNDC
-XND3 vdd trimb3 c3 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
+XNDUMP3 vdd trimb3 c3 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
 XNS4 c4 on4 sum vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 cascode units, as XNDC
-XND4 vdd trimb4 c4 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
+XNDUMP4 vdd trimb4 c4 vss sg13_lv_nmos w=1u l=0.5u ng=1  $ dump to vdd
 
 * Bit levels
 * The switch gates swing between vss and vc, so the on switch works as a cascode.

@@ -11,8 +11,9 @@ XP1 hi pr vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ as XP0
 XP2 vref pr vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ as XP0, feeds the replica
 
 * Tail level
-* zt sits a dense diode's Vgs minus a tail-density follower's Vgs above vss, which is the
-* tail's V_DS,sat plus about 50 mV, and it follows the code and the corner as the tail does.
+* zt sits a dense diode's Vgs minus a follower's Vgs above vss. It follows the tail's V_DS,sat
+* over the codes, but not fully over the corners: the margin left above V_DS,sat is about
+* 45 mV at slow_cold, 100 mV at typical and 160 mV at fast_hot.
 XHI hi hi vss vss sg13_lv_nmos w=0.5u l=8u ng=1  $ dense diode, 16 times the tail density
 XF vdd hi zt vss sg13_lv_nmos w=2u l=2u ng=1  $ half the tail density, sets the 50 mV margin
 XN6 zt ib vss vss sg13_lv_nmos w=2u l=2u ng=1  $ 2 uA sink for the follower and the replica
