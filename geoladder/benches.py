@@ -61,9 +61,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="A command bench of the sign-off, or the same by hand at one corner.")
     parser.add_argument("bench", choices=FIGURES)
     parser.add_argument("--corner", default="typical", choices=spice.CORNERS, help="outside the sign-off only")
+    parser.add_argument("--temp", type=float, help="outside the sign-off only")
+    parser.add_argument("--vdd", type=float, help="outside the sign-off only")
+    parser.add_argument("--seed", type=int, help="outside the sign-off only: a mismatch sample")
     parser.add_argument("--folder", help="outside the sign-off only")
     args = parser.parse_args(argv)
-    conditions = filterbench.Conditions.from_environment(args.corner, args.folder)
+    conditions = filterbench.Conditions.from_environment(args.corner, args.folder, args.seed, args.temp, args.vdd)
     try:
         found = FIGURES[args.bench](conditions)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:

@@ -8,7 +8,6 @@ from . import spice
 from .measure import read_wrdata
 
 ROOT = spice.ROOT
-LEAF_CELLS = ("ladder_core", "bias_gen", "trim_dac", "vcm_gen")
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
 SOURCE_OHMS = 1e3
@@ -22,14 +21,14 @@ class Conditions:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
 
     @classmethod
-    def from_environment(cls, corner="typical", folder=None, seed=None):
+    def from_environment(cls, corner="typical", folder=None, seed=None, temp=None, vdd=None):
         """Inside a sign-off command bench, its header and netlist; elsewhere, the hand runner's cards and our own cells."""
         if "SIGNOFF_HEADER" in os.environ:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             return cls(header, f'.include "{netlist}"\n', os.environ["SIGNOFF_DIR"])
-        netlist = "".join(f'.include "{ROOT}/cells/{name}.spice"\n' for name in LEAF_CELLS)
-        return cls(spice.header(corner, seed=seed), netlist, folder or ROOT / "build/hand/filter")
+        netlist = "".join(f'.include "{ROOT}/cells/{name}.spice"\n' for name in spice.LEAF_CELLS)
+        return cls(spice.header(corner, vdd, temp, seed), netlist, folder or ROOT / "build/hand/filter")
 
     def at(self, temp=None, vdd=None):
         """The same cards at another temperature or supply, as the trim at 27 C and 1.2 V needs."""

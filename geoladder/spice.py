@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ("ladder_core", "bias_gen", "trim_dac", "vcm_gen")
 
 CORNERS = {
     "typical": {"process": "tt", "vdd": 1.2, "temp": 27, "passives": "typ"},
@@ -89,12 +90,15 @@ def main(argv=None):
     parser.add_argument("--seed", type=int)
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="a .param placed after the deck's own, so it wins")
+    parser.add_argument("--top", action="store_true",
+                        help="include the filter's leaf cells first, for the sign-off decks in benches/")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
     folder = Path(args.folder or ROOT / "build/hand" / f"{deck.stem}-{args.corner}")
     body = deck.read_text().split("\n", 1)
-    text = (body[0] + "\n" + header(args.corner, args.vdd, args.temp, args.seed)
+    cells = "".join(f".include {ROOT}/cells/{name}.spice\n" for name in LEAF_CELLS) if args.top else ""
+    text = (body[0] + "\n" + header(args.corner, args.vdd, args.temp, args.seed) + cells
             + body[1].replace("$ROOT", str(ROOT)))
     extra = "".join(f".param {pair}\n" for pair in args.param)
     text = re.sub(r"(?im)^\.end\s*$", lambda match: extra + ".end", text) if extra else text
