@@ -1,5 +1,16 @@
 * channel_filter start-up after supply ramps of 1 us and 1 ms
-.include filter_tb.spice
+.include filter_load.spice
+.param code=16 ramp=1u
+.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
+
+* supply and trim register ramp together
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vtrim0 trim0 0 pwl(0 0 {ramp} {vdd*bit0})
+Vtrim1 trim1 0 pwl(0 0 {ramp} {vdd*bit1})
+Vtrim2 trim2 0 pwl(0 0 {ramp} {vdd*bit2})
+Vtrim3 trim3 0 pwl(0 0 {ramp} {vdd*bit3})
+Vtrim4 trim4 0 pwl(0 0 {ramp} {vdd*bit4})
 .option method=gear reltol=1e-4
 
 .control

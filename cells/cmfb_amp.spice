@@ -7,8 +7,8 @@
 XM1 tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ one unit, 4 uA at code 16
 
 * pair at the cell's pair density, so the tail tracks the cell's tail through vcm
-XM3 nsense sense tail vss sg13_lv_nmos w=1.5u l=4u ng=1  $ quarter of a cell pair device at 2 uA
-XM4 ctrl vcm tail vss sg13_lv_nmos w=1.5u l=4u ng=1  $ matched to XM3
+XM3 nsense sense tail vss sg13_lv_nmos w=0.75u l=2u ng=1  $ pair density at half the length, the higher Vth keeps XM4 saturated at 1.08 V
+XM4 ctrl vcm tail vss sg13_lv_nmos w=0.75u l=2u ng=1  $ matched to XM3
 
 * diode loads
 XM5 nsense nsense vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ balances XM6

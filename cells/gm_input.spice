@@ -23,8 +23,8 @@ XT12 tail ibias vss vss sg13_lv_nmos w=2u l=2u ng=1  $ half unit, the units run 
 XR0 r0 ibias vss vss sg13_lv_nmos w=4u l=2u ng=1  $ one tail unit
 XRQ q0 r0 vss rppd w=1u l=64u  $ 5.7 times Rdeg
 XQ x vcm q0 vss sg13_lv_nmos w=2.8u l=4u ng=1  $ pair device scaled to one unit of current
-XP0 x nload vdd vdd sg13_lv_pmos w=10.5u l=8u ng=1  $ PMOS unit plus 5% for the shift current
-XRL x nload vss rhigh w=0.5u l=123u  $ 400 kOhm, lifts x above the diode gate by about 0.1 V
+XP0 x nload vdd vdd sg13_lv_pmos w=21u l=8u ng=2  $ PMOS unit plus 5% for the shift current, low density for headroom at 1.08 V
+XRL x nload vss rhigh w=0.5u l=246u  $ 800 kOhm, lifts x about 0.2 V above the diode gate so XQ keeps its V_DS at slow process and 1.08 V
 XSL nload ibias vss vss sg13_lv_nmos w=0.5u l=8u ng=1  $ small shift current, adds little to the load reference
 
 * cascode bias, referred to the tail node so it follows the input common mode
@@ -76,16 +76,16 @@ XC1 outn ncas d1 vss sg13_lv_nmos w=80u l=1u ng=8  $ weak inversion, low V_DS,sa
 XC2 outp ncas d2 vss sg13_lv_nmos w=80u l=1u ng=8  $ weak inversion, low V_DS,sat
 
 * fixed loads and control devices
-XL1 outp nload vdd vdd sg13_lv_pmos w=47u l=8u ng=6  $ 4.7 PMOS units, 17.5 uA
-XL2 outn nload vdd vdd sg13_lv_pmos w=47u l=8u ng=6  $ 4.7 PMOS units, 17.5 uA
+XL1 outp nload vdd vdd sg13_lv_pmos w=94u l=8u ng=12  $ 4.7 PMOS units, 17.5 uA
+XL2 outn nload vdd vdd sg13_lv_pmos w=94u l=8u ng=12  $ 4.7 PMOS units, 17.5 uA
 XK1 outp ctrlg vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ two CMFB diodes, 4 uA
 XK2 outn ctrlg vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ two CMFB diodes, 4 uA
 
 * common-mode sense
 XS1 outp sense vss rhigh w=0.5u l=1200u  $ about 4 MOhm
 XS2 outn sense vss rhigh w=0.5u l=1200u  $ about 4 MOhm
-XF1 outp sense cap_cmim w=8u l=8u  $ bypasses the sense pole
-XF2 outn sense cap_cmim w=8u l=8u  $ bypasses the sense pole
+XF1 outp sense cap_cmim w=16u l=16u  $ bypasses the sense pole and the rhigh body capacitance
+XF2 outn sense cap_cmim w=16u l=16u  $ bypasses the sense pole and the rhigh body capacitance
 XA sense vcm ctrl ibias vdd vss cmfb_amp
 XRB ctrl ctrlg vss rppd w=1u l=0.5u  $ 200 Ohm link, the CMFB testbench opens the loop here
 

@@ -6,9 +6,9 @@ XN0 ib ib vss vss sg13_lv_nmos w=4u l=2u ng=1  $ the cells' bias diode, 4 uA at 
 
 * Reference currents
 XN1 pr ib vss vss sg13_lv_nmos w=1u l=2u ng=1  $ quarter of XN0, 1 uA
-XP0 pr pr vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ PMOS diode at 1 uA
-XP1 hi pr vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ as XP0
-XP2 vref pr vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ as XP0, feeds the replica
+XP0 pr pr vdd vdd sg13_lv_pmos w=4u l=4u ng=1  $ PMOS diode at 1 uA, low density for 1.08 V
+XP1 hi pr vdd vdd sg13_lv_pmos w=4u l=4u ng=1  $ as XP0
+XP2 vref pr vdd vdd sg13_lv_pmos w=4u l=4u ng=1  $ as XP0, feeds the replica
 
 * Tail level
 * zt sits a dense diode's Vgs minus a follower's Vgs above vss. It follows the tail's V_DS,sat
@@ -33,8 +33,8 @@ XRV6 rv5 zt vss rppd w=0.5u l=20u  $ drop replica
 XN2 tail ib vss vss sg13_lv_nmos w=1u l=2u ng=1  $ 1 uA tail
 XN3 o1 vref tail vss sg13_lv_nmos w=4u l=1u ng=1  $ weak inversion pair for gain
 XN4 o2 vcm tail vss sg13_lv_nmos w=4u l=1u ng=1  $ as XN3
-XP3 o2 o2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ mirror load
-XP4 o1 o2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1  $ as XP3
+XP3 o2 o2 vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ mirror load, low V_SG keeps the pair saturated at vcm 0.82 V and 1.08 V
+XP4 o1 o2 vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ as XP3
 
 * Output stage
 XP5 vcm o1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2  $ common source, about 2 uA

@@ -1,0 +1,15 @@
+* channel_filter between its differential source and the ADC load
+.include ../cells/channel_filter.spice
+
+* differential source about vcm through 1 kOhm a side
+Vsig sig 0 dc 0 ac 1
+Ep srcp vcm sig 0 0.5
+En srcn vcm sig 0 -0.5
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+
+Xdut inp inn outp outn trim0 trim1 trim2 trim3 trim4 vcm vdd 0 channel_filter
+
+* sampling ADC load
+Clp outp 0 1p
+Cln outn 0 1p
