@@ -1,36 +1,38 @@
 * channel_filter common-mode loop gain at each ladder node
 * The loop gain comes from Blackman's formula: a common-mode current is injected into the node, once
 * with every CMFB loop of that node's cells active and once with their ctrl nodes held by 1 F, and
-* T = Zopen/Zclosed - 1. No wire is cut, so the deck serves the extracted core as well.
+* T = Zopen/Zclosed - 1. No wire is cut, so the deck serves the extracted core as well. The
+* injection and holds change by alter, so every analysis starts from the first operating point.
 .include filter_tb.spice
-.param inject1=0 inject2=0 inject3=0 hold1=1e-18 hold2=1e-18 hold3=1e-18
 
 * common-mode injection
-Ij1p 0 xdut.xcore.n1p dc 0 ac {inject1}
-Ij1n 0 xdut.xcore.n1n dc 0 ac {inject1}
-Ij2p 0 xdut.xcore.n2p dc 0 ac {inject2}
-Ij2n 0 xdut.xcore.n2n dc 0 ac {inject2}
-Ij3p 0 outp dc 0 ac {inject3}
-Ij3n 0 outn dc 0 ac {inject3}
+Ij1p 0 xdut.xcore.n1p dc 0 ac 0
+Ij1n 0 xdut.xcore.n1n dc 0 ac 0
+Ij2p 0 xdut.xcore.n2p dc 0 ac 0
+Ij2n 0 xdut.xcore.n2n dc 0 ac 0
+Ij3p 0 outp dc 0 ac 0
+Ij3n 0 outn dc 0 ac 0
 
 * loop holds: node 1 is fed by gin, t1 and g12, node 2 by g21 and g23, node 3 by g32 and t3
-Ch1a xdut.xcore.xgin.ctrl vdd {hold1}
-Ch1b xdut.xcore.xt1.ctrl vdd {hold1}
-Ch1c xdut.xcore.xg12.ctrl vdd {hold1}
-Ch2a xdut.xcore.xg21.ctrl vdd {hold2}
-Ch2b xdut.xcore.xg23.ctrl vdd {hold2}
-Ch3a xdut.xcore.xg32.ctrl vdd {hold3}
-Ch3b xdut.xcore.xt3.ctrl vdd {hold3}
+Ch1a xdut.xcore.xgin.ctrl vdd 1e-18
+Ch1b xdut.xcore.xt1.ctrl vdd 1e-18
+Ch1c xdut.xcore.xg12.ctrl vdd 1e-18
+Ch2a xdut.xcore.xg21.ctrl vdd 1e-18
+Ch2b xdut.xcore.xg23.ctrl vdd 1e-18
+Ch3a xdut.xcore.xg32.ctrl vdd 1e-18
+Ch3b xdut.xcore.xt3.ctrl vdd 1e-18
 
 .control
+op
 * node 1
-alterparam inject1 = 1
-reset
+alter @ij1p[acmag] = 1
+alter @ij1n[acmag] = 1
 ac dec 40 10k 1g
 let closed = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2
 set closed_plot = $curplot
-alterparam hold1 = 1
-reset
+alter ch1a 1
+alter ch1b 1
+alter ch1c 1
 ac dec 40 10k 1g
 let loop1 = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2/{$closed_plot}.closed - 1
 let loop1_db = db(loop1)
@@ -40,17 +42,20 @@ meas ac loop1_unity_deg find loop1_deg at=unity1_hz
 let phase_margin_deg = 180 + loop1_unity_deg
 let dc_loop1_db = loop1_db[0]
 print dc_loop1_db phase_margin_deg
-alterparam inject1 = 0
-alterparam hold1 = 1e-18
+alter @ij1p[acmag] = 0
+alter @ij1n[acmag] = 0
+alter ch1a 1e-18
+alter ch1b 1e-18
+alter ch1c 1e-18
 
 * node 2
-alterparam inject2 = 1
-reset
+alter @ij2p[acmag] = 1
+alter @ij2n[acmag] = 1
 ac dec 40 10k 1g
 let closed = (v(xdut.xcore.n2p) + v(xdut.xcore.n2n))/2
 set closed_plot = $curplot
-alterparam hold2 = 1
-reset
+alter ch2a 1
+alter ch2b 1
 ac dec 40 10k 1g
 let loop2 = (v(xdut.xcore.n2p) + v(xdut.xcore.n2n))/2/{$closed_plot}.closed - 1
 let loop2_db = db(loop2)
@@ -60,17 +65,19 @@ meas ac loop2_unity_deg find loop2_deg at=unity2_hz
 let phase_margin_deg = 180 + loop2_unity_deg
 let dc_loop2_db = loop2_db[0]
 print dc_loop2_db phase_margin_deg
-alterparam inject2 = 0
-alterparam hold2 = 1e-18
+alter @ij2p[acmag] = 0
+alter @ij2n[acmag] = 0
+alter ch2a 1e-18
+alter ch2b 1e-18
 
 * node 3
-alterparam inject3 = 1
-reset
+alter @ij3p[acmag] = 1
+alter @ij3n[acmag] = 1
 ac dec 40 10k 1g
 let closed = (v(outp) + v(outn))/2
 set closed_plot = $curplot
-alterparam hold3 = 1
-reset
+alter ch3a 1
+alter ch3b 1
 ac dec 40 10k 1g
 let loop3 = (v(outp) + v(outn))/2/{$closed_plot}.closed - 1
 let loop3_db = db(loop3)
@@ -80,7 +87,9 @@ meas ac loop3_unity_deg find loop3_deg at=unity3_hz
 let phase_margin_deg = 180 + loop3_unity_deg
 let dc_loop3_db = loop3_db[0]
 print dc_loop3_db phase_margin_deg
-alterparam inject3 = 0
-alterparam hold3 = 1e-18
+alter @ij3p[acmag] = 0
+alter @ij3n[acmag] = 0
+alter ch3a 1e-18
+alter ch3b 1e-18
 .endc
 .end
