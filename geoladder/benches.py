@@ -1,8 +1,6 @@
 """The trim, noise and thd command benches: production trim on the transistors, then the row's measurement."""
 
 import argparse
-import math
-import os
 import sys
 
 from . import filterbench, measure, spice
@@ -72,12 +70,7 @@ def main(argv=None):
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(found)
 
 
 if __name__ == "__main__":

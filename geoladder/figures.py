@@ -1,14 +1,13 @@
 """Figures of the trim DAC sweep and of the start-up transients, from the files the benches write."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, cutoff_hz, read_wrdata
+from .measure import MeasurementError, cutoff_hz, print_figures, read_wrdata
 
 CODES = 32
 
@@ -101,13 +100,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        for one in value if isinstance(value, list) else [value]:
-            if not math.isfinite(one):
-                print(f"error: {name} is not finite", file=sys.stderr)
-                return 1
-            print(f"{name} = {one:.6g}")
-    return 0
+    return print_figures(found)
 
 
 if __name__ == "__main__":

@@ -248,9 +248,17 @@ def _named(path, function, *args):
         raise MeasurementError(f"{path}: {error}") from None
 
 
-def _print(figures):
+def print_figures(figures):
+    """Print 'name = value' lines, a list as one line per value. Returns 1, having printed nothing, if any is not finite."""
+    lines = []
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for one in value if isinstance(value, list) else [value]:
+            if not math.isfinite(one):
+                print(f"error: {name} is not finite", file=sys.stderr)
+                return 1
+            lines.append(f"{name} = {one:.6g}")
+    print("\n".join(lines))
+    return 0
 
 
 def main(argv=None):
@@ -276,8 +284,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    _print(figures)
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -96,3 +96,11 @@ def test_startup_power_and_settling_from_a_record(tmp_path):
     found = startup_figures(tmp_path, 1.2)
     assert found["power_mw"] == pytest.approx(0.6, rel=1e-3)
     assert found["settle_us"] == [pytest.approx(2 * np.log(300), rel=0.02)]
+
+
+def test_printed_figures_refuse_a_value_that_is_not_finite(capsys):
+    from geoladder.measure import print_figures
+    assert print_figures({"thd_dbc": -45.25, "settle_us": [3.5, 0.0]}) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["thd_dbc = -45.25", "settle_us = 3.5", "settle_us = 0"]
+    assert print_figures({"f3db_mhz": 1.0, "ripple_db": float("nan")}) == 1
+    assert capsys.readouterr().out == ""
