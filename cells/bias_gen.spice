@@ -115,11 +115,10 @@ XNC3 iout nc xo vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode, as XNC1
 
 * Start-up
 * XPS holds st high while the core is off, and XN4 pulls it low once the core conducts.
-* XPS is kept weak because its current flows for as long as the supply is on.
-XPS1 st vss sp1 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up, about 0.15 uA for the stack
-XPS2 sp1 vss sp2 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
-XPS3 sp2 vss sp3 vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
-XPS4 sp3 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1  $ weak pull-up in series
+* XPS carries about 1 uA for as long as the supply is on. With a 0.1 uA pull-up the operating
+* point of the whole filter at slow_cold failed both gmin stepping methods and fell back to a
+* transient, because the start-up could not lift st against the stepping conductances.
+XPS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1  $ pull-up, 0.8 to 1.4 uA over the corners
 XN4 st ng vss vss sg13_lv_nmos w=4u l=1u ng=1  $ far stronger than the pull-up
 XN5 pg st vss vss sg13_lv_nmos w=1u l=1u ng=1  $ injects into the PMOS diode until st falls
 
