@@ -11,7 +11,7 @@ XM3 nsense sense tail vss sg13_lv_nmos w=0.75u l=2u ng=1  $ pair density at half
 XM4 ctrl vcm tail vss sg13_lv_nmos w=0.75u l=2u ng=1  $ matched to XM3
 
 * diode loads
-XM5 nsense nsense vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ balances XM6
-XM6 ctrl ctrl vdd vdd sg13_lv_pmos w=8u l=4u ng=1  $ half of a control device, gm/Id about 11 for headroom
+XM5 nsense nsense vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ balances XM6
+XM6 ctrl ctrl vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ half of a control device, low density so ctrl sits high enough for XM4 at 1.08 V hot
 
 .ends cmfb_amp

@@ -57,8 +57,8 @@ XC2 outp ncas d2 vss sg13_lv_nmos w=64u l=1u ng=8  $ weak inversion, low V_DS,sa
 * fixed loads and control devices
 XL1 outp nload vdd vdd sg13_lv_pmos w=64u l=8u ng=8  $ 3.2 PMOS units, 12 uA
 XL2 outn nload vdd vdd sg13_lv_pmos w=64u l=8u ng=8  $ 3.2 PMOS units, 12 uA
-XK1 outp ctrlg vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ two CMFB diodes, 4 uA
-XK2 outn ctrlg vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ two CMFB diodes, 4 uA
+XK1 outp ctrlg vdd vdd sg13_lv_pmos w=32u l=4u ng=4  $ two CMFB diodes, 4 uA
+XK2 outn ctrlg vdd vdd sg13_lv_pmos w=32u l=4u ng=4  $ two CMFB diodes, 4 uA
 
 * common-mode sense
 XS1 outp sense vss rhigh w=0.5u l=1200u  $ about 4 MOhm
