@@ -23,8 +23,8 @@ while k < 2
   alterparam ramp = $&ramp_end
   reset
   let stop = ramp_end + 80u
-  let step = ramp_end/200 + 20n
-  tran $&step $&stop uic
+  let step = ramp_end/1000 + 20n
+  tran $&step $&stop 0 $&step uic
   let output_cm = (v(outp)+v(outn))/2
   let supply = -i(vdd)
   let ramp_at = time*0 + ramp_end

@@ -32,8 +32,44 @@ Fractional mirrors upset the load balance
    Narrow w=1u l=2u copies carried 0.19 to 0.24 of a unit instead of the quarter expected, which moved
    the output common mode. Those branches were made tiny (0.2 uA) and the load widths were retrimmed.
 
+Phase lag in the common-mode sense
+   The rhigh sense resistors' own body capacitance against 8 um by 8 um bypass capacitors cost about
+   15 degrees at the common-mode crossover. The bypass capacitors are now 16 um by 16 um (``cmfb``
+   bench, node 2 at fast_hot code 0 went from 56 to 70 degrees).
+
+Node 2 had the least common-mode phase margin
+   Node 2 has no termination cell reading its own outputs, so its common-mode loop gain was the highest
+   of the three nodes (26.6 dB against 15 to 18 dB) and its phase margin the lowest, 47.3 degrees at
+   fast_hot code 0 in the first ``signoff run``. cap_c2 now carries 12 grounded units a side instead of
+   4, with the floating part reduced so the differential capacitance is unchanged.
+
+Load reference in triode at 1.08 V and 85 C on slow silicon
+   The devices that set the fixed load current (XQ and XR0) left saturation by 30 to 105 mV there. The
+   loads were starved, the CMFB amplifier saturated, and with the 27 C code held the cutoff moved by
+   10.2% and the ripple reached 1.50 dB. A larger rhigh level shift, a lower-density XP0 and loads of
+   twice the width brought the cutoff error to 7.2%.
+
+Passband ripple at 1.08 V and 85 C on slow silicon (still missed)
+   With the code trimmed at 27 C and 1.2 V held at 85 C and 1.08 V, slow silicon (code 28) leaves the
+   cells no headroom, because vcm sits at 0.81 V there. Three attempts are recorded, each from the trim
+   bench at that condition (``python3 -m geoladder.benches trim --corner slow_cold --temp 85 --vdd
+   1.08``) on the schematic. The first cut gave 1.50 dB. Wider loads and a larger level shift for the
+   load reference gave 1.032 dB. A CMFB diode and control devices of half the density, which raise
+   the amplifier's output so that its pair keeps its V_DS, gave 1.019 dB, with every device within
+   3 mV of saturation or better. The response then droops toward the band edge because every cell's
+   output resistance is low with so little V_DS left, so the last peak of the ripple is lost. The
+   row stays on the pending list with 1.019 dB as its best figure.
+
 Bias and trim
 -------------
+
+Operating point lost at slow_cold
+   The start-up node of bias_gen was held high by four weak PMOS devices in series, about 0.1 uA.
+   During gmin stepping that node stayed low, so the reference could not switch on, and the whole
+   filter's operating point fell back to ngspice's transient method (minutes a run, and a node could
+   be left unsettled). Removing blocks one at a time showed that the ladder, the DAC and the vcm
+   generator converge alone. One pull-up device of about 1 uA lets every corner and code converge by
+   dynamic gmin stepping in 1 to 4 s (``benches/blocks/filter_op.sp``).
 
 NMOS mirrors follow the drain voltage
    In weak inversion the kit's NMOS current rises 10 to 30% for 0.5 V of V_DS, even at l=10u. The
@@ -69,6 +105,20 @@ ngspice in the benches
 
 These are tool traps, kept here because each one first showed up as a wrong figure.
 
+- ngspice's source stepping can finish an operating point with a PWL source at its time-zero value
+  and report it as converged. The supply and trim pins read 0 V at some codes, and the dac sweep
+  showed a dead filter at those codes. Steady benches now use plain DC sources, and only the
+  start-up bench ramps them.
+- Every AC analysis solves the operating point again from the start, even after ``alter``, so a
+  bench with several analyses costs as many operating points. A hard operating point multiplies
+  (the cmfb bench ran for over 10 minutes at slow_cold until the bias start-up was mended).
+- Even with the bias start-up mended, the operating point of the cmfb deck at slow_cold code 0 still
+  fell back to the transient method in the sign-off's netlist order. ``rshunt=1e12`` (1 pS from
+  every node to ground, far below any junction leakage here) lets Newton's method converge at once,
+  so the sign-off's spice options carry it.
+- The 1 ms supply ramp at slow_cold code 31 stopped with 'timestep too small' at about 0.71 V of
+  supply, where the output common mode turns over. A largest time step of a thousandth of the ramp
+  (1 us) passes it, and the start-up bench now sets one.
 - ``meas`` does not take ``vdb(outp,outn)``. The benches form ``db(v(outp)-v(outn))`` with ``let``.
 - A plot name cannot be followed by a dot inside ``$name`` substitution. Write ``{$name}.vector``.
 - PSP gives V_DS and V_DS,sat of a PMOS as positive numbers, so the margin is ``vds - vdss`` for
