@@ -60,6 +60,13 @@ Passband ripple at 1.08 V and 85 C on slow silicon (still missed)
    output resistance is low with so little V_DS left, so the last peak of the ripple is lost. The
    row stays on the pending list with 1.019 dB as its best figure.
 
+Input cell cascode short of headroom on fast silicon (open)
+   Because the inputs and outputs of every cell share vcm, the pair's and the cascode's V_DS must fit
+   inside the pair's V_GS. On fast silicon gm_input has 0.36 V of V_GS against 0.23 V of V_DS,sat
+   for the pair and 0.14 V for the cascode, so moving the cascode bias only shifts the shortfall
+   between the two. The ac bench gives -26 mV at fast_hot code 16. It needs a new pair (shorter, with
+   a higher threshold) or another cascode, and stays on the pending list until then.
+
 Bias and trim
 -------------
 

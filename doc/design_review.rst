@@ -72,3 +72,11 @@ it. No limit of the specification was eased by any fix.
      - risk to thd on fast parts in the cold
      - Gin's degeneration sized with this case in view, and a row of the project's own.
      - ``thd`` bench, row ``thd_fast_cold`` (fast_hot models at -20 C with the 27 C code held)
+
+State in the sign-off run of commit 61b5252 (schematic): R1 gives 0.962 MHz at typical code 16. For
+R2 the ac bench prints a least saturation margin of +15 mV at typical and +11 mV at slow_cold, but
+-26 mV in the input cell's cascode at fast_hot, which is on the pending list, and the ripple row
+misses by 0.019 dB at slow silicon, 85 C and 1.08 V. R3 gives at least 62.6 degrees at every node
+and corner, with common-mode errors of 11 mV or less. R4 gives steps of at most 2.36% (2.39% over
+the mismatch samples) and ratios of 0.727 and 1.294. R5 gives -51.0 dBc at the worst corner and
+-50.9 dBc over the samples, R6 104 to 120 uVrms, and S1 -44.1 dBc.
