@@ -1,8 +1,9 @@
 * channel_filter between its differential source and the ADC load
 .include ../cells/channel_filter.spice
+.param sine_volts=0 sine_hz=1
 
 * differential source about vcm through 1 kOhm a side
-Vsig sig 0 dc 0 ac 1
+Vsig sig 0 dc 0 ac 1 sin(0 {sine_volts} {sine_hz})
 Ep srcp vcm sig 0 0.5
 En srcn vcm sig 0 -0.5
 Rsp srcp inp 1k

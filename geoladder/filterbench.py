@@ -6,12 +6,11 @@ from pathlib import Path
 
 from . import spice
 from .measure import read_wrdata
+from .trim import bits
 
 ROOT = spice.ROOT
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
-SOURCE_OHMS = 1e3
-LOAD_FARADS = 1e-12
 
 
 class Conditions:
@@ -44,32 +43,15 @@ class Conditions:
         return Conditions(header, self.netlist, self.folder)
 
 
-def _bits(code):
-    from .trim import bits
-    return bits(code)
-
-
-def deck(conditions, code, analysis, source="dc 0 ac 1"):
-    """A deck of the filter at one trim code, with the analysis lines given as a .control body."""
-    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(_bits(code)))
+def deck(conditions, code, analysis, sine=(0, 1)):
+    """The testbench of benches/filter_load.spice at one trim code, with a .control body and an optional sine (peak V, Hz)."""
+    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits(code)))
     return f"""* channel_filter at trim code {code}
-{conditions.header}{conditions.netlist}.include "{ROOT}/cells/channel_filter.spice"
+{conditions.header}{conditions.netlist}.include "{ROOT}/benches/filter_load.spice"
+.param sine_volts={sine[0]:g} sine_hz={sine[1]:g}
 
 Vdd vdd 0 {{vdd}}
 {trims}
-
-* differential source about vcm through 1 kOhm a side
-Vsig sig 0 {source}
-Ep srcp vcm sig 0 0.5
-En srcn vcm sig 0 -0.5
-Rsp srcp inp {SOURCE_OHMS:g}
-Rsn srcn inn {SOURCE_OHMS:g}
-
-Xdut inp inn outp outn trim0 trim1 trim2 trim3 trim4 vcm vdd 0 channel_filter
-
-* sampling ADC load
-Clp outp 0 {LOAD_FARADS:g}
-Cln outn 0 {LOAD_FARADS:g}
 
 .control
 {analysis}
@@ -102,7 +84,7 @@ def transient(conditions, code, name, amplitude, frequency, periods):
     """(time, v(outp, outn)) for a sine of the given peak differential amplitude."""
     stop = periods / frequency
     analysis = f"tran {1 / frequency / 400:g} {stop:g} 0 {1 / frequency / 200:g}\nlet vout = v(outp)-v(outn)\nwrdata {name}.txt vout"
-    text = deck(conditions, code, analysis, source=f"dc 0 sin(0 {amplitude:g} {frequency:g})")
+    text = deck(conditions, code, analysis, (amplitude, frequency))
     spice.run(text, conditions.folder, name)
     time, (signal,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
     return time, signal
