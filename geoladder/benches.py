@@ -32,6 +32,7 @@ def trim_figures(conditions):
         "code": record.code,
         "trim_cutoff_mhz": record.cutoff_hz / 1e6,
         "trim_measurements": len(record.measured),
+        "trim_bound_hit": int(record.bound_hit),
         "f3db_mhz": cutoff / 1e6,
         "cutoff_error_pct": abs(cutoff - TARGET_HZ) / TARGET_HZ * 100,
         "dc_gain_db": measure.dc_gain_db(freq, gain),

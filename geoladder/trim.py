@@ -2,8 +2,10 @@
 
 We measure the cutoff at codes 0, 16 and 31 and fit ln f as a quadratic in the code through those
 three points. The DAC's law, (1 + u·k)/(1 - v·k) raised to the trim sensitivity, makes ln f nearly
-linear in the code with a mild curvature, which the quadratic follows to within a third of a step, so
-the predicted code is at most one away from the best one and measuring its neighbours settles it.
+linear in the code with a mild curvature, which the quadratic follows to within a third of a step.
+A real DAC can have a kink at a carry that the fit does not see, so after the estimate and its two
+neighbours we keep measuring outward until the nearest measured code and a measured neighbour of it
+lie on either side of the target. With a rising law no unmeasured code can then be nearer.
 """
 
 import math
@@ -16,6 +18,7 @@ CODES = 32
 BITS = 5
 FIT_CODES = (0, 16, 31)
 TARGET_HZ = 1.0e6
+MAX_MEASUREMENTS = 12
 
 
 @dataclass(frozen=True)
@@ -27,6 +30,7 @@ class TrimRecord:
     target_hz: float
     estimate: int
     out_of_range: bool
+    bound_hit: bool = False
 
     @property
     def bits(self):
@@ -80,7 +84,8 @@ def fit_estimate(measured, target_hz):
 def search(measure, target_hz=TARGET_HZ):
     """Find the code whose measured cutoff is nearest target_hz.
 
-    measure(code) returns the cutoff in Hz at a code. It is called at most six times.
+    measure(code) returns the cutoff in Hz at a code. It is called at most MAX_MEASUREMENTS times, and
+    the record says when that bound stopped the search before the target was bracketed.
     """
     if not isinstance(target_hz, numbers.Real) or not math.isfinite(target_hz) or target_hz <= 0:
         raise ValueError(f"the target cutoff must be a positive frequency, not {target_hz!r}")
@@ -95,19 +100,30 @@ def search(measure, target_hz=TARGET_HZ):
     # Out of reach
     lowest, highest = measured[FIT_CODES[0]], measured[FIT_CODES[-1]]
     out_of_range = not lowest <= target_hz <= highest
+    bound_hit = False
     if out_of_range:
-        estimate = FIT_CODES[0] if target_hz < lowest else FIT_CODES[-1]
+        estimate = code = FIT_CODES[0] if target_hz < lowest else FIT_CODES[-1]
     else:
         estimate = fit_estimate(measured, target_hz)
+        wanted = [estimate, estimate - 1, estimate + 1]
 
-        # Estimate and neighbours
-        for code in (estimate, estimate - 1, estimate + 1):
-            if 0 <= code < CODES and code not in measured:
-                measured[code] = _cutoff(measure, code)
-        _check_monotonic(measured)
+        # Outward until bracketed
+        while True:
+            missing = [c for c in wanted if 0 <= c < CODES and c not in measured]
+            if len(measured) + len(missing) > MAX_MEASUREMENTS:
+                bound_hit = True
+                break
+            for c in missing:
+                measured[c] = _cutoff(measure, c)
+            _check_monotonic(measured)
+            ordered = sorted(measured)
+            code = _nearest(ordered, [measured[c] for c in ordered], target_hz)
+            wanted = [code + 1] if measured[code] < target_hz else [code - 1] if measured[code] > target_hz else []
+            if all(c in measured for c in wanted if 0 <= c < CODES):
+                break
+        ordered = sorted(measured)
+        code = _nearest(ordered, [measured[c] for c in ordered], target_hz)
 
-    ordered = sorted(measured)
-    code = estimate if out_of_range else _nearest(ordered, [measured[c] for c in ordered], target_hz)
     cutoff = measured[code]
     return TrimRecord(
         code=code,
@@ -117,4 +133,5 @@ def search(measure, target_hz=TARGET_HZ):
         target_hz=target_hz,
         estimate=estimate,
         out_of_range=out_of_range,
+        bound_hit=bound_hit,
     )

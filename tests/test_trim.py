@@ -149,6 +149,46 @@ def test_estimate_at_an_end_measures_one_neighbour():
     assert not result.out_of_range
 
 
+# Kinked laws
+
+def kinked(f16, kink_code, factor):
+    """A DAC law whose carry into kink_code steps by `factor` more than the law, so the fit misses it."""
+    return Part([law(code, f16=f16 * TARGET) * (factor if code >= kink_code else 1) for code in range(32)])
+
+
+@pytest.mark.parametrize("f16, kink_code, factor, estimate, best", [
+    (0.84, 28, 1.04, 24, 26),  # kink above the target
+    (0.80, 30, 1.05, 26, 28),  # kink above the target, near the end
+    (0.84, 20, 1.06, 24, 22),  # kink below the target
+    (0.87, 18, 1.06, 23, 20),  # kink below the target, three codes off
+])
+def test_kink_two_codes_from_the_estimate(f16, kink_code, factor, estimate, best):
+    part = kinked(f16, kink_code, factor)
+    assert best_code(part.cutoffs) == best
+    result = trim.search(part)
+    assert result.estimate == estimate
+    assert result.code == best
+    assert not result.bound_hit
+    assert len(part.calls) == len(set(part.calls)) <= trim.MAX_MEASUREMENTS
+
+
+@pytest.mark.parametrize("kink_code, factor", [(28, 1.04), (20, 1.06)])
+def test_kink_is_bracketed(kink_code, factor):
+    result = trim.search(kinked(0.84, kink_code, factor))
+    measured = dict(result.measured)
+    below, above = measured.get(result.code - 1, 0), measured.get(result.code + 1, math.inf)
+    assert below <= TARGET <= measured[result.code] or measured[result.code] <= TARGET <= above
+
+
+def test_bound_stops_a_long_search(monkeypatch):
+    monkeypatch.setattr(trim, "MAX_MEASUREMENTS", 6)
+    part = kinked(0.87, 18, 1.06)
+    result = trim.search(part)
+    assert result.bound_hit
+    assert len(part.calls) <= 6
+    assert result.code != best_code(part.cutoffs)
+
+
 # Out of range
 
 @pytest.mark.parametrize("target, code", [(2.0e6, 31), (0.3e6, 0)])
