@@ -1,4 +1,5 @@
 * channel_filter start-up after supply ramps of 1 us and 1 ms
+* The post checks each record against the intended operating point, not only against its own end.
 .include filter_load.spice
 .param code=16 ramp=1u
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
@@ -11,6 +12,7 @@ Vtrim1 trim1 0 pwl(0 0 {ramp} {vdd*bit1})
 Vtrim2 trim2 0 pwl(0 0 {ramp} {vdd*bit2})
 Vtrim3 trim3 0 pwl(0 0 {ramp} {vdd*bit3})
 Vtrim4 trim4 0 pwl(0 0 {ramp} {vdd*bit4})
+Vcode code_at 0 {code}
 .option method=gear reltol=1e-4
 
 .control
@@ -25,10 +27,12 @@ while k < 2
   let stop = ramp_end + 80u
   let step = ramp_end/1000 + 20n
   tran $&step $&stop 0 $&step uic
-  let output_cm = (v(outp)+v(outn))/2
+  let error1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2 - v(vcm)
+  let error2 = (v(xdut.xcore.n2p)+v(xdut.xcore.n2n))/2 - v(vcm)
+  let error3 = (v(outp)+v(outn))/2 - v(vcm)
   let supply = -i(vdd)
   let ramp_at = time*0 + ramp_end
-  wrdata startup_{$&k}.txt v(vcm) output_cm supply ramp_at
+  wrdata startup_{$&k}.txt v(vcm) error1 error2 error3 supply ramp_at v(code_at)
   let k = k + 1
 end
 .endc

@@ -66,18 +66,64 @@ def dac_figures(folder):
     return found
 
 
+# Intended operating point after start-up
+# A dead or latched filter also settles, so every record must end inside these windows. vcm spans
+# 0.50 to 0.90 V over the corners and codes; the nodes' common-mode errors are at most 11 mV
+# static, more with mismatch; the supply current follows the trim law within 0.68 to 1.48 times
+# its typical value (filter_op.sp at codes 0, 16 and 31 of every corner).
+VCM_WINDOW_V = (0.35, 1.0)
+CM_ERROR_WINDOW_V = 0.03
+SUPPLY_CODE16_UA = 344.0
+SUPPLY_WINDOW = (0.5, 2.0)
+DAC_U, DAC_V = 0.0257, 0.0141
+
+
+def supply_window_ua(code):
+    """Range of supply current that a working filter draws at a trim code, at any corner."""
+    law = (1 + DAC_U * code) / (1 - DAC_V * code) / ((1 + 16 * DAC_U) / (1 - 16 * DAC_V))
+    return SUPPLY_CODE16_UA * law * SUPPLY_WINDOW[0], SUPPLY_CODE16_UA * law * SUPPLY_WINDOW[1]
+
+
+def leaves_window(time, signal, after, low, high):
+    """Time from `after` until the signal last lies outside [low, high], or None if it ends outside."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or not time[0] <= after < time[-1]:
+        raise MeasurementError("a window check needs a record of time and signal that spans the settling point")
+    outside = np.nonzero(((signal < low) | (signal > high)) & (time >= after))[0]
+    if outside.size and outside[-1] == time.size - 1:
+        return None
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1] + 1] - after)
+
+
 def startup_figures(folder, vdd):
-    """settle_us for each ramp file, and the supply power of the last one after it has settled."""
-    found = {"settle_us": []}
+    """settle_us for each ramp file, and the supply power of the last one after it has settled.
+
+    A record settles once vcm, the three nodes' common mode and the supply current stay still and inside
+    the windows of the intended operating point. One that ends outside a window never settled, and
+    counts as the whole record after the ramp.
+    """
+    found = {"settle_us": [], "settled": []}
     files = sorted(Path(folder).glob("startup_*.txt"))
     if not files:
         raise MeasurementError(f"{folder} holds no startup_*.txt record")
     for path in files:
-        time, (vcm, output_cm, supply, ramp_end) = read_wrdata(path, 4)
+        time, (vcm, error1, error2, error3, supply, ramp_end, code) = read_wrdata(path, 7)
         after = float(ramp_end[0])
-        worst = max(settle_time(time, vcm, after, 2e-3), settle_time(time, output_cm, after, 2e-3),
-                    settle_time(time, supply, after, 0.01 * abs(supply[-1])))
+        low, high = supply_window_ua(int(round(code[0])))
+        windows = [leaves_window(time, vcm, after, *VCM_WINDOW_V),
+                   leaves_window(time, 1e6 * supply, after, low, high)]
+        windows += [leaves_window(time, error, after, -CM_ERROR_WINDOW_V, CM_ERROR_WINDOW_V)
+                    for error in (error1, error2, error3)]
+        if any(window is None for window in windows):
+            worst, settled = time[-1] - after, 0
+        else:
+            still = [settle_time(time, vcm, after, 2e-3), settle_time(time, supply, after, 0.01 * abs(supply[-1]))]
+            still += [settle_time(time, error, after, 2e-3) for error in (error1, error2, error3)]
+            worst, settled = max(windows + still), 1
         found["settle_us"].append(worst * 1e6)
+        found["settled"].append(settled)
         window = time >= time[-1] - 10e-6
         current = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
         found["power_mw"] = abs(current) * vdd * 1e3

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from geoladder.figures import startup_figures, trim_steps, settle_time
+from geoladder.figures import leaves_window, startup_figures, supply_window_ua, trim_steps, settle_time
 from geoladder.measure import MeasurementError
 
 
@@ -87,15 +87,76 @@ def test_startup_figures_need_a_record(tmp_path):
         startup_figures(tmp_path, 1.2)
 
 
-def test_startup_power_and_settling_from_a_record(tmp_path):
+def startup_record(folder, vcm_final=0.6, supply_final=344e-6, error_final=0.0, code=16, name="startup_0.txt"):
     time = np.linspace(0, 100e-6, 4001)
-    vcm = first_order(time, 0.0, 0.6, 2e-6, 10e-6)
-    supply = first_order(time, 0.0, 500e-6, 1e-6, 10e-6)
-    rows = np.column_stack([time, vcm, time, vcm, time, supply, time, np.full_like(time, 10e-6)])
-    np.savetxt(tmp_path / "startup_0.txt", rows)
+    vcm = first_order(time, 0.0, vcm_final, 2e-6, 10e-6)
+    supply = first_order(time, 0.0, supply_final, 1e-6, 10e-6)
+    error = first_order(time, -0.3, error_final, 3e-6, 10e-6)
+    columns = [vcm, error, error * 0.5, error * 0.25, supply, np.full_like(time, 10e-6), np.full_like(time, code)]
+    rows = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(folder / name, rows)
+
+
+def test_startup_power_and_settling_from_a_record(tmp_path):
+    startup_record(tmp_path)
     found = startup_figures(tmp_path, 1.2)
-    assert found["power_mw"] == pytest.approx(0.6, rel=1e-3)
-    assert found["settle_us"] == [pytest.approx(2 * np.log(300), rel=0.02)]
+    assert found["power_mw"] == pytest.approx(0.344 * 1.2, rel=1e-3)
+    # the node error of 0.3 V with 3 us settles into 2 mV last, after 3 us ln(150)
+    assert found["settle_us"] == [pytest.approx(3 * np.log(150), rel=0.02)]
+    assert found["settled"] == [1]
+
+
+@pytest.mark.parametrize("case", [
+    {"vcm_final": 0.0},           # vcm latched at vss
+    {"vcm_final": 1.2},           # vcm at the supply
+    {"error_final": 0.05},        # a node's common mode away from vcm
+    {"error_final": -0.05},
+    {"supply_final": 100e-6},     # dead bias
+    {"supply_final": 250e-6, "code": 31},  # enough at code 16, too little at code 31
+])
+def test_a_dead_or_latched_filter_never_settles(tmp_path, case):
+    startup_record(tmp_path, **case)
+    found = startup_figures(tmp_path, 1.2)
+    assert found["settled"] == [0]
+    assert found["settle_us"] == [pytest.approx(90.0)]
+
+
+def test_the_same_current_settles_at_code_16(tmp_path):
+    startup_record(tmp_path, supply_final=250e-6, code=16)
+    assert startup_figures(tmp_path, 1.2)["settled"] == [1]
+
+
+def test_the_worst_of_two_ramps_is_kept_in_order(tmp_path):
+    startup_record(tmp_path, name="startup_0.txt")
+    startup_record(tmp_path, vcm_final=0.0, name="startup_1.txt")
+    assert startup_figures(tmp_path, 1.2)["settled"] == [1, 0]
+    startup_record(tmp_path, vcm_final=0.0, name="startup_0.txt")
+    startup_record(tmp_path, name="startup_1.txt")
+    assert startup_figures(tmp_path, 1.2)["settled"] == [0, 1]
+
+
+def test_supply_window_follows_the_code():
+    low0, high0 = supply_window_ua(0)
+    low31, high31 = supply_window_ua(31)
+    assert supply_window_ua(16) == pytest.approx((172.0, 688.0))
+    assert low0 < low31 and high0 < high31
+    assert high31 / supply_window_ua(16)[1] == pytest.approx(1.75, rel=0.02)
+
+
+def test_window_entry_time():
+    time = np.linspace(0, 100e-6, 10001)
+    signal = first_order(time, 0.0, 0.6, 2e-6, 10e-6)
+    # enters 0.35 V at tau ln(0.6/0.25)
+    assert leaves_window(time, signal, 10e-6, 0.35, 1.0) == pytest.approx(2e-6 * np.log(0.6 / 0.25), rel=0.01)
+    assert leaves_window(time, signal, 10e-6, 0.7, 1.0) is None
+    with pytest.raises(MeasurementError):
+        leaves_window(time, signal, 200e-6, 0.35, 1.0)
+
+
+def test_a_garbled_startup_record_fails(tmp_path):
+    (tmp_path / "startup_0.txt").write_text("0 0.1 0 0.2\n1e-6 0.3 1e-6 x\n")
+    with pytest.raises(MeasurementError):
+        startup_figures(tmp_path, 1.2)
 
 
 def test_printed_figures_refuse_a_value_that_is_not_finite(capsys):

@@ -1,0 +1,145 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+db = pytest.importorskip("klayout.db", reason="the rule script needs the klayout module")
+
+spec = importlib.util.spec_from_file_location("rules", Path(__file__).resolve().parent.parent / "layout/rules.py")
+rules = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rules)
+
+
+def draw(tmp_path, shapes, name="case.gds"):
+    """A one-cell GDS of (layer, x1, y1, x2, y2) boxes in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for layer, *box in shapes:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def tie(x, y):
+    """A contacted substrate tie, 1 um square, at (x, y)."""
+    return [(rules.ACTIV, x, y, x + 1, y + 1), (rules.PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2),
+            (rules.CONT, x + 0.4, y + 0.4, x + 0.56, y + 0.56)]
+
+
+def nplus(x, y, width=2.0, height=1.0):
+    return [(rules.ACTIV, x, y, x + width, y + height)]
+
+
+# LU.b
+
+def test_nplus_near_a_tie_is_clean(tmp_path):
+    latch, wide = rules.check(draw(tmp_path, tie(0, 0) + nplus(15, 0)))
+    assert latch == [] and wide == []
+
+
+def test_nplus_beyond_reach_is_found(tmp_path):
+    latch, _ = rules.check(draw(tmp_path, tie(0, 0) + nplus(25, 0)))
+    assert len(latch) == 1
+    assert latch[0].value_um == pytest.approx(26.0, abs=0.05)
+
+
+def test_every_part_counts_not_only_the_nearest(tmp_path):
+    # one strip from 10 um to 40 um: its far end is out of reach although its near end is close
+    latch, _ = rules.check(draw(tmp_path, tie(0, 0) + nplus(10, 0, width=30)))
+    assert len(latch) == 1
+    assert latch[0].value_um == pytest.approx(39.0, abs=0.05)
+    assert latch[0].box.left == pytest.approx(21.0, abs=0.1)
+
+
+def test_diagonal_reach_is_euclidean(tmp_path):
+    # far corner at (15.1, 15.1) from the tie's corner (1, 1): 19.94 um, inside; at (16, 16) 21.2 um,
+    # outside, although a square reach of 20 um would take both
+    inside = rules.check(draw(tmp_path, tie(0, 0) + nplus(14.1, 14.1, 1, 1), "a.gds"))[0]
+    outside = rules.check(draw(tmp_path, tie(0, 0) + nplus(15, 15, 1, 1), "b.gds"))[0]
+    assert inside == []
+    assert len(outside) == 1
+
+
+def test_nplus_inside_nwell_is_not_counted(tmp_path):
+    shapes = tie(0, 0) + nplus(40, 0) + [(rules.NWELL, 38, -2, 45, 3)]
+    assert rules.check(draw(tmp_path, shapes))[0] == []
+
+
+def test_a_tie_without_contact_does_not_count(tmp_path):
+    shapes = [(rules.ACTIV, 0, 0, 1, 1), (rules.PSD, -0.2, -0.2, 1.2, 1.2)] + nplus(5, 0)
+    latch, _ = rules.check(draw(tmp_path, shapes))
+    assert len(latch) == 1
+
+
+@pytest.mark.parametrize("order", [(25, 35), (35, 25)])
+def test_farthest_first_in_either_order(tmp_path, order):
+    shapes = tie(0, 0) + nplus(order[0], 0) + nplus(-order[1] - 1, 0)
+    latch, _ = rules.check(draw(tmp_path, shapes))
+    assert [round(violation.value_um) for violation in latch] == [36, 26]
+
+
+# Wide metal
+
+def lines(layer, width, space, run, other_width=0.2):
+    """A wide line and a narrower neighbour above it, overlapping over `run`."""
+    return [(layer, 0, 0, run, width), (layer, 0, width + space, run, width + space + other_width)]
+
+
+@pytest.mark.parametrize("name, width, space, run, found", [
+    ("Metal1", 0.5, 0.21, 5, True),
+    ("Metal1", 0.5, 0.23, 5, False),
+    ("Metal1", 0.28, 0.21, 5, False),   # not wide
+    ("Metal1", 0.5, 0.21, 0.9, False),  # run too short
+    ("Metal2", 0.5, 0.23, 5, True),
+    ("Metal2", 0.5, 0.25, 5, False),
+    ("Metal2", 0.38, 0.23, 5, False),   # not wide on Metal2
+    ("Metal4", 0.5, 0.23, 5, True),
+    ("Metal5", 12, 0.5, 12, True),      # wide and long
+    ("Metal5", 12, 0.62, 12, False),
+    ("Metal3", 12, 0.5, 9, False),      # long run missing
+    ("TopMetal2", 6, 4.5, 60, True),
+    ("TopMetal2", 6, 4.5, 40, False),
+    ("TopMetal2", 4.5, 4.5, 60, False),
+])
+def test_wide_metal_cases(tmp_path, name, width, space, run, found):
+    _, wide = rules.check(draw(tmp_path, lines(rules.METALS[name], width, space, run)))
+    assert bool(wide) == found
+    if found:
+        assert wide[0].value_um == pytest.approx(space, abs=0.002)
+
+
+@pytest.mark.parametrize("spaces", [(0.20, 0.23), (0.23, 0.20)])
+def test_closest_first_in_either_order(tmp_path, spaces):
+    layer = rules.METALS["Metal2"]
+    shapes = [(layer, 0, 0, 5, 0.5), (layer, 0, 0.5 + spaces[0], 5, 0.8 + spaces[0]),
+              (layer, 0, -spaces[1] - 0.3, 5, -spaces[1])]
+    _, wide = rules.check(draw(tmp_path, shapes))
+    assert [round(violation.value_um, 2) for violation in wide] == [0.20, 0.23]
+
+
+# Inputs
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(rules.LayoutError):
+        rules.check(tmp_path / "none.gds")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream at all")
+    with pytest.raises(rules.LayoutError):
+        rules.check(path)
+
+
+def test_layout_with_nothing_to_check_fails(tmp_path):
+    with pytest.raises(rules.LayoutError, match="nothing to check"):
+        rules.check(draw(tmp_path, [((63, 0), 0, 0, 1, 1)]))
+
+
+def test_command_exit_codes(tmp_path, capsys):
+    assert rules.main([str(draw(tmp_path, tie(0, 0) + nplus(15, 0), "clean.gds"))]) == 0
+    assert "lu_b_violations = 0" in capsys.readouterr().out
+    assert rules.main([str(draw(tmp_path, tie(0, 0) + nplus(25, 0), "bad.gds"))]) == 1
+    assert rules.main([str(tmp_path / "none.gds")]) == 2
