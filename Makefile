@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: setup test pytest signoff generated typical clean
+.PHONY: setup test pytest signoff generated typical crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,10 @@ test: generated pytest signoff
 # The filter at one corner: AC response at code 16, production trim, table and plot
 typical:
 	$(PYTHON) -m geoladder.demo --corner $(CORNER)
+
+# Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
+crossings:
+	$(PYTHON) -m geoladder.crossings --workers 4
 
 clean:
 	rm -rf build

@@ -25,16 +25,20 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(corner="typical", vdd=None, temp=None, seed=None):
-    """Model, temperature and supply cards, the same as the sign-off writes for its command benches."""
+def header(corner="typical", vdd=None, temp=None, seed=None, process=None, passives=None):
+    """Model, temperature and supply cards, the same as the sign-off writes for its command benches.
+
+    process and passives override the corner's, for crossings such as slow MOS with bcs passives.
+    """
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
     values = CORNERS[corner]
     end = "_mismatch" if seed else ""
     folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    passives = values["passives"]
+    process = process or values["process"]
+    passives = passives or values["passives"]
     lines = [
-        f".lib {folder}/cornerMOSlv.lib mos_{values['process']}{end}",
+        f".lib {folder}/cornerMOSlv.lib mos_{process}{end}",
         f".lib {folder}/cornerRES.lib res_{passives}{end}",
         f".lib {folder}/cornerCAP.lib cap_{passives}{end}",
         f".option seed={seed or 1}",
@@ -81,6 +85,19 @@ def values(log):
     return found
 
 
+def hand_deck(deck, cards, top=False, params=()):
+    """A deck of benches/ made runnable outside the sign-off: model cards after the title, the leaf cells
+    first where `top` is set, and extra .params before .end so that they win."""
+    deck = Path(deck).resolve()
+    body = deck.read_text().split("\n", 1)
+    cells = "".join(f".include {ROOT}/cells/{name}.spice\n" for name in LEAF_CELLS) if top else ""
+    text = body[0] + "\n" + cards + cells + body[1].replace("$ROOT", str(ROOT))
+    extra = "".join(f".param {pair}\n" for pair in params)
+    text = re.sub(r"(?im)^\.end\s*$", lambda match: extra + ".end", text) if extra else text
+    # Relative includes are resolved against the deck's own folder.
+    return re.sub(r"(?im)^(\.include\s+)(['\"]?)(?!/)([^'\"\s]+)", lambda m: f"{m[1]}{m[2]}{deck.parent / m[3]}", text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a hand bench at one corner.")
     parser.add_argument("deck")
@@ -96,14 +113,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
     folder = Path(args.folder or ROOT / "build/hand" / f"{deck.stem}-{args.corner}")
-    body = deck.read_text().split("\n", 1)
-    cells = "".join(f".include {ROOT}/cells/{name}.spice\n" for name in LEAF_CELLS) if args.top else ""
-    text = (body[0] + "\n" + header(args.corner, args.vdd, args.temp, args.seed) + cells
-            + body[1].replace("$ROOT", str(ROOT)))
-    extra = "".join(f".param {pair}\n" for pair in args.param)
-    text = re.sub(r"(?im)^\.end\s*$", lambda match: extra + ".end", text) if extra else text
-    # Relative includes are resolved against the deck's own folder.
-    text = re.sub(r"(?im)^(\.include\s+)(['\"]?)(?!/)([^'\"\s]+)", lambda m: f"{m[1]}{m[2]}{deck.parent / m[3]}", text)
+    text = hand_deck(deck, header(args.corner, args.vdd, args.temp, args.seed), args.top, args.param)
     try:
         log = run(text, folder)
     except SimulationError as error:
