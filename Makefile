@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: setup test pytest signoff generated typical crossings clean
+.PHONY: setup test pytest signoff generated layout rules typical crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -12,6 +12,14 @@ generated:
 	$(PYTHON) cells/cap_arrays.py
 	git diff --exit-code -- cells/cap_c1.spice cells/cap_c2.spice
 
+# The drawn ladder core, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ladder_core.py
+
+# LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/ladder_core.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -19,14 +27,15 @@ signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"; cat signoff/pending
 
-test: generated pytest signoff
+test: generated layout rules pytest signoff
 
 # The filter at one corner: AC response at code 16, production trim, table and plot
 typical:
 	$(PYTHON) -m geoladder.demo --corner $(CORNER)
 
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
-crossings:
+crossings: layout
+	signoff extract signoff/ladder_core.toml ladder_core
 	$(PYTHON) -m geoladder.crossings --workers 4
 
 clean:

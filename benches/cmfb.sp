@@ -1,8 +1,9 @@
 * channel_filter common-mode loop gain at each ladder node
 * The loop gain comes from Blackman's formula: a common-mode current is injected into the node, once
 * with every CMFB loop of that node's cells active and once with their ctrl nodes held by 1 F, and
-* T = Zopen/Zclosed - 1. No wire is cut, so the deck serves the extracted core as well. The
-* injection and holds change by alter, so every analysis starts from the first operating point.
+* T = Zopen/Zclosed - 1. No wire is cut. The holds name the ctrl nets as the extracted, flat core
+* does (xgin_ctrl for xgin.ctrl), so this deck runs on the extracted core only. The injection and
+* holds change by alter, so every analysis starts from the first operating point.
 .include filter_tb.spice
 
 * common-mode injection
@@ -14,13 +15,13 @@ Ij3p 0 outp dc 0 ac 0
 Ij3n 0 outn dc 0 ac 0
 
 * loop holds: node 1 is fed by gin, t1 and g12, node 2 by g21 and g23, node 3 by g32 and t3
-Ch1a xdut.xcore.xgin.ctrl vdd 1e-18
-Ch1b xdut.xcore.xt1.ctrl vdd 1e-18
-Ch1c xdut.xcore.xg12.ctrl vdd 1e-18
-Ch2a xdut.xcore.xg21.ctrl vdd 1e-18
-Ch2b xdut.xcore.xg23.ctrl vdd 1e-18
-Ch3a xdut.xcore.xg32.ctrl vdd 1e-18
-Ch3b xdut.xcore.xt3.ctrl vdd 1e-18
+Ch1a xdut.xcore.xgin_ctrl vdd 1e-18
+Ch1b xdut.xcore.xt1_ctrl vdd 1e-18
+Ch1c xdut.xcore.xg12_ctrl vdd 1e-18
+Ch2a xdut.xcore.xg21_ctrl vdd 1e-18
+Ch2b xdut.xcore.xg23_ctrl vdd 1e-18
+Ch3a xdut.xcore.xg32_ctrl vdd 1e-18
+Ch3b xdut.xcore.xt3_ctrl vdd 1e-18
 
 .control
 op

@@ -23,12 +23,4 @@ Xg32 n2p n2n outp outn ib6 vcm vdd vss gm_cell
 Xt3 outn outp outp outn ib7 vcm vdd vss gm_cell
 Xc3 outp outn vss cap_c1
 
-* Estimated until the core is extracted: Metal5 bottom plate of one floating half (about 5900 um2
-* at 7 aF/um2) and about 0.1 pF of wiring on each side of each node.
-Xw1p n1p vss cparasitic c=150f
-Xw1n n1n vss cparasitic c=150f
-Xw2p n2p vss cparasitic c=150f
-Xw2n n2n vss cparasitic c=150f
-Xw3p outp vss cparasitic c=150f
-Xw3n outn vss cparasitic c=150f
 .ends ladder_core

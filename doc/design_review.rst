@@ -72,6 +72,35 @@ it. No limit of the specification was eased by any fix.
      - risk to thd on fast parts in the cold
      - Gin's degeneration sized with this case in view, and a row of the project's own.
      - ``thd`` bench, row ``thd_fast_cold`` (fast_hot models at -20 C with the 27 C code held)
+   * - V2
+     - The start-up bench measured settling to the record's own end value. With vcm_gen's buffer inputs
+       swapped, the filter latched with vcm at 0 V and the bench still reported 6.5 us and 0.126 mW at
+       typical. A vcm_gen held at vss passed the same way.
+     - start-up not shown, a dead or latched state passes the startup row
+     - Every record must end at the intended operating point: vcm between 0.35 and 1.0 V, each node's
+       common mode within 30 mV of vcm, and the supply current within 0.5 to 2 times its typical value at
+       that code. A record that ends outside a window never settled and counts as the whole record.
+     - ``startup`` bench, row ``startup``; the swapped buffer as a planted fault
+       (``tests/faults/vcm_buffer_swap.patch``)
+   * - V3
+     - The trim search measured only the fit's estimate and its two neighbours. On a DAC law with a kink
+       near the target the best code can lie two away from the estimate.
+     - production trim can leave a part one code off
+     - The search keeps measuring outward until the nearest measured code and a measured neighbour lie on
+       either side of the target, with a bound of 12 measurements that the record reports.
+     - ``tests/test_trim.py``, kinked laws with the kink above and below the target
+   * - V4
+     - The rppd strings carried the same comment on every segment.
+     - style
+     - Each group is labelled once.
+     - reading
+   * - V5
+     - The ac bench read device parameters inside the core, which become ngspice errors once the
+       extracted, flat core is simulated, and would void lowpass_typical and lowpass.
+     - blocks CI once the layout key is set
+     - Benches of the whole filter probe nets only. The saturation margins and cell gains moved to the
+       cell bench, which simulates the cells' schematics and says so.
+     - ``ac`` bench on the extracted core at every corner; ``cell`` bench, row ``cell_gain``
 
 State in the sign-off run of commit 61b5252 (schematic): R1 gives 0.962 MHz at typical code 16. For
 R2 the ac bench prints a least saturation margin of +15 mV at typical and +11 mV at slow_cold, but

@@ -64,9 +64,11 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="outside the sign-off only")
     parser.add_argument("--seed", type=int, help="outside the sign-off only: a mismatch sample")
     parser.add_argument("--folder", help="outside the sign-off only")
+    parser.add_argument("--extracted", action="store_true", help="outside the sign-off only: the extracted core")
     args = parser.parse_args(argv)
-    conditions = filterbench.Conditions.from_environment(args.corner, args.folder, args.seed, args.temp, args.vdd)
     try:
+        conditions = filterbench.Conditions.from_environment(args.corner, args.folder, args.seed, args.temp, args.vdd,
+                                                             args.extracted)
         found = FIGURES[args.bench](conditions)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -20,13 +20,14 @@ class Conditions:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
 
     @classmethod
-    def from_environment(cls, corner="typical", folder=None, seed=None, temp=None, vdd=None):
-        """Inside a sign-off command bench, its header and netlist; elsewhere, the hand runner's cards and our own cells."""
+    def from_environment(cls, corner="typical", folder=None, seed=None, temp=None, vdd=None, extracted=False):
+        """Inside a sign-off command bench, its header and netlist; elsewhere, the hand runner's cards and our own
+        cells, with the extracted core where `extracted` is set."""
         if "SIGNOFF_HEADER" in os.environ:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             return cls(header, f'.include "{netlist}"\n', os.environ["SIGNOFF_DIR"])
-        netlist = "".join(f'.include "{ROOT}/cells/{name}.spice"\n' for name in spice.LEAF_CELLS)
+        netlist = spice.cell_includes(extracted)
         return cls(spice.header(corner, vdd, temp, seed), netlist, folder or ROOT / "build/hand/filter")
 
     def at(self, temp=None, vdd=None):

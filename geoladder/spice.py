@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ("ladder_core", "bias_gen", "trim_dac", "vcm_gen")
+EXTRACTED_CORE = ROOT / "build/extracted/ladder_core.spice"
 
 CORNERS = {
     "typical": {"process": "tt", "vdd": 1.2, "temp": 27, "passives": "typ"},
@@ -26,7 +27,7 @@ class SimulationError(RuntimeError):
 
 
 def header(corner="typical", vdd=None, temp=None, seed=None, process=None, passives=None):
-    """Model, temperature and supply cards, the same as the sign-off writes for its command benches.
+    """Model, temperature, supply and option cards, as the sign-off writes them for its command benches.
 
     process and passives override the corner's, for crossings such as slow MOS with bcs passives.
     """
@@ -42,6 +43,7 @@ def header(corner="typical", vdd=None, temp=None, seed=None, process=None, passi
         f".lib {folder}/cornerRES.lib res_{passives}{end}",
         f".lib {folder}/cornerCAP.lib cap_{passives}{end}",
         f".option seed={seed or 1}",
+        ".option method=gear reltol=1e-4 rshunt=1e12",
         f".temp {values['temp'] if temp is None else temp}",
         f".param vdd={values['vdd'] if vdd is None else vdd}",
     ]
@@ -85,12 +87,22 @@ def values(log):
     return found
 
 
-def hand_deck(deck, cards, top=False, params=()):
+def cell_includes(extracted=False):
+    """.include lines of the leaf cells, with the core from `signoff extract` where `extracted` is set."""
+    if extracted and not EXTRACTED_CORE.is_file():
+        raise SimulationError(f"{EXTRACTED_CORE} is missing: run make layout, then "
+                              "signoff extract signoff/ladder_core.toml ladder_core")
+    paths = [EXTRACTED_CORE if extracted and name == "ladder_core" else ROOT / f"cells/{name}.spice"
+             for name in LEAF_CELLS]
+    return "".join(f'.include "{path}"\n' for path in paths)
+
+
+def hand_deck(deck, cards, top=False, params=(), extracted=False):
     """A deck of benches/ made runnable outside the sign-off: model cards after the title, the leaf cells
     first where `top` is set, and extra .params before .end so that they win."""
     deck = Path(deck).resolve()
     body = deck.read_text().split("\n", 1)
-    cells = "".join(f".include {ROOT}/cells/{name}.spice\n" for name in LEAF_CELLS) if top else ""
+    cells = cell_includes(extracted) if top else ""
     text = body[0] + "\n" + cards + cells + body[1].replace("$ROOT", str(ROOT))
     extra = "".join(f".param {pair}\n" for pair in params)
     text = re.sub(r"(?im)^\.end\s*$", lambda match: extra + ".end", text) if extra else text
@@ -109,12 +121,15 @@ def main(argv=None):
                         help="a .param placed after the deck's own, so it wins")
     parser.add_argument("--top", action="store_true",
                         help="include the filter's leaf cells first, for the sign-off decks in benches/")
+    parser.add_argument("--extracted", action="store_true",
+                        help="with --top, the extracted core of build/extracted/ in place of its schematic")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
     folder = Path(args.folder or ROOT / "build/hand" / f"{deck.stem}-{args.corner}")
-    text = hand_deck(deck, header(args.corner, args.vdd, args.temp, args.seed), args.top, args.param)
     try:
+        text = hand_deck(deck, header(args.corner, args.vdd, args.temp, args.seed), args.top, args.param,
+                         args.extracted)
         log = run(text, folder)
     except SimulationError as error:
         print(error, file=sys.stderr)
