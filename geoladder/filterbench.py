@@ -61,9 +61,9 @@ Vdd vdd 0 {{vdd}}
 """
 
 
-def ac_response(conditions, code, name):
+def ac_response(conditions, code, name, start=1e3, stop=10e6):
     """(freq, gain_db) of v(outp, outn) over v(sig) at one code."""
-    analysis = f"ac dec 40 1k 10meg\nlet gain_db = db(v(outp)-v(outn))\nwrdata {name}.txt gain_db"
+    analysis = f"ac dec 40 {start:g} {stop:g}\nlet gain_db = db(v(outp)-v(outn))\nwrdata {name}.txt gain_db"
     spice.run(deck(conditions, code, analysis), conditions.folder, name)
     freq, (gain,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
     return freq, gain
