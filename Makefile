@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: setup test pytest signoff generated layout rules typical crossings clean
+.PHONY: setup test pytest signoff generated layout rules snapshot typical crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,6 +19,10 @@ layout:
 # LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/ladder_core.gds
+
+# The layout picture of the datasheet
+snapshot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
