@@ -67,6 +67,77 @@ Input cell cascode short of headroom on fast silicon (open)
    between the two. The ac bench gives -26 mV at fast_hot code 16. It needs a new pair (shorter, with
    a higher threshold) or another cascode, and stays on the pending list until then.
 
+Headroom at 85 C, 1.08 V and the top of the trim range (mended)
+   vcm is the input stack (tail V_DS, degeneration drop, pair V_GS), and at code 31 and 85 C it sat
+   at 0.84 V at every process corner, so the loads were in triode and the cell gain was 6 to 13
+   (``benches/cell.sp``). We took the voltage where it bought nothing. The tails run in weak inversion
+   (w=16u l=2u units), vcm_gen's tail level is now a V_GS difference of two l=2u devices so it follows
+   the tails' V_DS,sat, gm_input lost its cascode and got a wide long pair, and the loop pair has
+   narrow fingers for a higher threshold. vcm at that condition fell to 0.70 to 0.72 V. The loads then
+   set the gain, so they became long (w=384u l=16u), and gm_cell's sense resistors went to 8 MOhm. The
+   least gm_cell gain over codes 0 and 31, -20 and 85 C, 1.08 and 1.32 V and all three corners went
+   from 8.5 to 95.7, and it is above 100 at 23 of those 24 conditions. The one short of 100 is fast
+   silicon at 85 C, 1.08 V and code 31, a code that a fast part never trims to (it takes code 4).
+   With the 27 C code held at slow silicon, 85 C and 1.08 V (``python3 -m geoladder.benches trim
+   --corner slow_cold --temp 85 --vdd 1.08``) the ripple went from 1.019 dB at code 28 to 0.557 dB
+   at code 24, and the cutoff error from 7.1% to 2.9%.
+
+Input cell without a cascode
+   On fast silicon the pair's V_GS cannot hold a pair and a cascode in saturation, because inputs and
+   outputs share vcm, and any cascode bias only moves the shortfall. gm_input now has no cascode. Its
+   gain (Gm over output conductance) is the pair's own, 19 to 40 in the cell bench, which adds about 3%
+   to T1's termination of node 1. The cell_gain row takes the lesser of both cells' gains, so it misses
+   on gm_input at every condition while gm_cell holds it.
+
+Input cell stack against its distortion
+   gm_input's drop is T/(gm/Id), and HD3 goes with (gm/Id)²/(1+T)³. A wide long pair (w=128u l=8u)
+   with 1.4 times the old Rdeg lowers V_GS more than the drop grows and keeps HD3, which a plain
+   narrower or less degenerated pair cannot. With the old Rdeg a fast part at -20 C gave -41.5 dBc.
+
+Cell gain near 100 on fast silicon at code 0
+   The loop cell's pair and cascode share the pair's V_GS, and at fast, 85 C, code 0 the sum of their
+   V_DS,sat is about 30 mV more than that. XMD (w=0.55u l=40u) holds the pair at V_DS,sat and lets the
+   weak-inversion cascode take the shortfall (22 mV), where its current has nearly saturated. The
+   first build split it the other way round and gave a gain of 94 to 112, this split gives 124 to 144.
+   The same diode gives the pair only -4 to +12 mV at -20 C, where the gain is above 170, because its
+   V_GS falls less with temperature than the cascode's.
+
+Load current mismatch after a tail change
+   Cutting gm_input's tail from 11.5 to 10.5 units left the fixed loads at the old ratio, so the control
+   devices ran out of range and node 1 sat 105 mV above vcm at slow silicon, 85 C. The loads are now
+   re-ratioed to the tail (``benches/cell.sp`` prints the load margin).
+
+Common-mode latch of the ladder
+   With the tails only 20 to 40 mV above V_DS,sat, a node whose common mode dips starves the tails of
+   the cells that read it, and their fixed loads then push the next node up. Four changes each let the
+   whole filter settle in such a state at slow silicon, -20 C, code 16 (node 2 at 0.15 to 0.36 V, the
+   others high): control devices at half a unit, control devices at l=6u, a 400 kOhm level shift in
+   gm_cell's load reference (its drain node x collapsed and starved the loads), and a narrow CMFB pair
+   (w=1.2u), whose tail fell into triode at full current and took the control devices' range with it.
+   The first showed as a falling cutoff in the trim bench, the others as an operating point that ngspice
+   found only by its transient fallback, and in the dac sweep at slow_cold as two codes (9 and 22) at
+   0.36 MHz. The control devices stay at w=32u l=4u, one unit a side, the shift is about 30 kOhm and the
+   CMFB pair is w=2u. Over 8 process, supply and temperature conditions at 5 codes, 4 mismatch samples
+   at slow_cold and typical at 3 codes, and the 32-code sweeps at slow_cold and fast_hot, every
+   operating point now converges directly to the intended state.
+
+Control devices at l=6u cost phase margin
+   Longer control devices (w=48u l=6u) lowered their gds and raised the cell gain by about 1%, but their
+   gate capacitance on ctrlg brought the common-mode phase margin at fast_hot code 0 down to 43 to 49
+   degrees. They are back at w=32u l=4u, which gives 59 to 68 degrees at fast_hot and slow_cold, codes
+   0 and 31. These figures come from the cmfb deck as it stood before the core was drawn, because the
+   present deck names the extracted core's ctrl nets and does not run on the schematic.
+
+Mirrors with narrow fingers
+   A try with 2 um fingers in every mirror of the bias diode raised vcm by 66 mV, because the quarter
+   mirror in vcm_gen carried 10% extra at its higher V_DS. The mirrors keep 8 um fingers.
+
+Distortion of a fast part in the cold
+   The reworked cells have more Gm per current, so a fast part trims to code 4 instead of 8 and its
+   pairs run deeper into weak inversion. A 20u loop pair put the trim at code 0 and gave -41.1 dBc
+   (``python3 -m geoladder.benches thd --corner fast_hot --temp -20``). The 16u pair and the larger
+   gm_input Rdeg give -42.2 dBc, against -44.1 dBc before the rework. This row now has 2.2 dB left.
+
 Bias and trim
 -------------
 

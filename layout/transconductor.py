@@ -1,5 +1,6 @@
 """Layout of the transconductors gm_cell and gm_input, each with its cmfb_amp, for the ladder core."""
 
+import math
 import re
 from pathlib import Path
 
@@ -23,7 +24,7 @@ ROW_CLEARANCE = 0.3
 ITEM_GAP = 0.8
 PIN_WIDTH = 0.5
 PIN_PITCH = 2.5
-CELL_HEIGHT = 146.0
+CELL_HEIGHT = 236.0
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -113,6 +114,7 @@ class Canvas:
         self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
         self.routed = []
         self.pcells = {}
+        self.vias = {}
 
     def box(self, layer, left, bottom, right, top, net=None):
         box = pya.DBox(snap(left), snap(bottom), snap(right), snap(top))
@@ -134,6 +136,17 @@ class Canvas:
 
     def via1(self, x, y, net):
         half = PAD / 2
+        level = self.vias.setdefault((snap(y), net), [])
+        close = [other for other in level if abs(other - x) < PAD + 0.21]
+        # Stubs of one net from the rows on both sides of a track can land almost on top of each
+        # other. Their pads are bridged and a via that would overlap its neighbour is left out.
+        if close:
+            other = min(close, key=lambda value: abs(value - x))
+            for layer in ("metal1", "metal2"):
+                self.box(layer, min(x, other) - half, y - half, max(x, other) + half, y + half, net)
+            if abs(other - x) < 0.19 + 0.22:
+                return
+        level.append(x)
         self.box("metal1", x - half, y - half, x + half, y + half, net)
         self.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box("metal2", x - half, y - half, x + half, y + half, net)
@@ -232,6 +245,14 @@ def draw_mos(canvas, kind, params, nets, x, y, gate_side, name):
         canvas.routed.append(("metal1", strip, net))
         placed.terminals.append((net, strip.center().x, strip, True))
     return placed
+
+
+def split(length, longest):
+    """Fewest serial segments no longer than `longest` whose length stays on the grid."""
+    count = max(1, math.ceil(length / longest - 1e-9))
+    while abs(snap(length / count) - length / count) > 1e-6:
+        count += 1
+    return count
 
 
 def draw_resistor(canvas, device, segments, length, x, y, name, nets, up_nets, rotate=False):
@@ -389,9 +410,17 @@ class Transconductor:
                                       row["gate"], item)
                 else:
                     segments = options.get("segments", 1)
+                    if "longest" in options:
+                        segments = split(device["l"], options["longest"])
                     nets = (device["nets"]["p"], device["nets"]["n"])
+                    rotate = options.get("rotate", False)
+                    # A lone segment whose ends both leave on one side is turned, because an rhigh
+                    # pad is too narrow for two vias
+                    one_side = (nets[0] in up_nets) == (nets[1] in up_nets)
+                    if "longest" in options and segments == 1 and one_side:
+                        rotate = True
                     placed = draw_resistor(canvas, device, segments, device["l"] / segments, x, y,
-                                           item, nets, up_nets, options.get("rotate", False))
+                                           item, nets, up_nets, rotate)
             placed_items.append(placed)
             if placed.right is not None:
                 x = placed.right + ITEM_GAP
@@ -626,6 +655,11 @@ class Transconductor:
 # those served from the row below, at most one shared by both rows, and those served from the
 # row above. "tie:" puts a substrate or well tie under the track. Nets on more than one channel
 # need a trunk, and the six ports' trunks carry on up as the pin strips.
+#
+# A resistor can be given a fixed number of serial "segments", or the "longest" segment that its
+# row allows, so a change of length in the netlist only changes the segment count. The gm_cell
+# loads fill eight rows of four three-finger units, with L1 and L2 alternating along every row and
+# the rows following the order ABBAABBA. The gm_input pair is split over two rows the same way.
 
 GM_CELL = {
     "rows": [
@@ -637,20 +671,36 @@ GM_CELL = {
         {"kind": "nmos", "gate": "top",
          "up": ["d1", "d2", "inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "ncas",
                 "outp", "outn"],
-         "items": ["D", "XM1", "XM2", "XM2", "XM1", "D", "gap1", "D", "XA.XM3", "XA.XM4", "D",
-                   "gap1", "XQ", "gap1", "D", "XC1", "XC2", "XC2", "XC1", "XC1", "XC2", "XC2", "XC1",
-                   "D"]},
+         "items": ["D", "XM1", "XM2", "XM2", "XM1", "XM1", "XM2", "XM2", "XM1", "D", "gap1",
+                   "D", "XA.XM3", "XA.XM4", "D", "gap1", "XQ", "gap1",
+                   "D", "XC1", "XC2", "XC2", "XC1", "XC1", "XC2", "XC2", "XC1", "D"]},
         {"kind": "res", "up": ["ctrlg"],
-         "items": [("XS1", {"segments": 30}), ("XS2", {"segments": 30}),
+         "items": [("XS1", {"longest": 40}), ("XS2", {"longest": 40}),
                    ("XF1+XF2", {"at": (4.0, 10.0)}),
-                   ("XRL", {"segments": 6}), "XRB"]},
+                   ("XRL", {"longest": 41}), "XRB"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XP0", "D", "gap1", "D", "XP2", "XP1", "D", "gap1",
+         "items": ["D", "XP0", "XP0", "D", "gap1", "D", "XP2", "XP1", "D"]},
+        {"kind": "pmos", "gate": "top", "up": ["x", "nload", "XA.nsense", "ctrl"],
+         "items": ["D", "XP0", "XP0", "D", "gap1",
                    "D", "XA.XM5", "XA.XM6", "XA.XM6", "XA.XM5", "D"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XK1", "XL1", "XL2", "XL1", "XL2", "XK2", "D"]},
-        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload", "ctrlg"],
-         "items": ["D", "XK2", "XL2", "XL1", "XL2", "XL1", "XK1", "D"]},
+         "items": ["D", "XK1", "XK2", "XK2", "XK1", "D"]},
+        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
+         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
+        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
+         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
+        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
+         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
+        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
+         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
+        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
+         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
+        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
+         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
+        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
+         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
+        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
+         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
     ],
     "channels": [
         None,
@@ -658,10 +708,18 @@ GM_CELL = {
         (["s1", "s2", "q0"], ["tie:vss"], ["s1", "s2", "q0", "XA.tail"]),
         (["inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "ncas", "d1", "d2", "outn", "outp"],
          [], ["outn", "outp", "sense", "x", "nload", "ctrl"]),
-        (["ctrlg"], [], ["x", "nload", "nw", "ncas", "XA.nsense", "ctrl"]),
-        ([], ["tie:vdd"], ["outp", "outn", "nload", "ctrlg"]),
+        (["ctrlg"], [], ["x", "nload", "nw", "ncas"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn", "nload", "ctrlg"], [], []),
+        (["x", "nload", "XA.nsense", "ctrl"], [], ["outp", "outn", "ctrlg"]),
+        ([], ["tie:vdd"], []),
+        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        ([], ["tie:vdd"], []),
+        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        ([], ["tie:vdd"], []),
+        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        ([], ["tie:vdd"], []),
+        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        ([], [], []),
     ],
     "trunks": ["vss", "inp", "tail", "XA.tail", "inn", "sense", "XA.nsense", "ibias", "ctrl",
                "ctrlg", "vcm", "x", "nload", "outp", "nw", "ncas", "outn", "vdd"],
@@ -669,44 +727,41 @@ GM_CELL = {
 
 GM_INPUT = {
     "rows": [
-        {"kind": "nmos", "gate": "top", "up": ["ibias", "tail", "r0", "XA.tail", "nload", "nw", "ncas"],
-         "items": ["D", "XR0", "XT1", "XT2", "XT3", "XT4", "XT5", "XT12", "XMB", "XT6", "XT7",
-                   "XT8", "XT9", "XT10", "XT11", "XA.XM1", "D", "gap1", "XSL", "XR2", "XMD"]},
+        {"kind": "nmos", "gate": "top", "up": ["ibias", "tail", "r0", "XA.tail", "nload"],
+         "items": ["D", "XR0", "XT1", "XT2", "XT3", "XT4", "XT5", "XMB", "XT6", "XT7", "XT8",
+                   "XT9", "XT10", "XA.XM1", "XT11", "D", "gap1", "XSL"]},
         {"kind": "res", "up": ["s1", "s2", "q0"],
-         "items": [("XRQ", {"rotate": True}), "XRA3:XRA16", "XRA2", "XRA1", "XRB1", "XRB2",
-                   "XRB3:XRB16"]},
+         "items": [("XRQ", {"longest": 22}), "XRA3:XRA22", "XRA2", "XRA1", "XRB1", "XRB2",
+                   "XRB3:XRB22"]},
         {"kind": "nmos", "gate": "top",
-         "up": ["d1", "d2", "inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "ncas",
-                "outp", "outn"],
+         "up": ["inp", "inn", "outp", "outn", "XA.nsense", "ctrl", "sense", "vcm", "x"],
          "items": ["D", "XM1", "XM2", "XM2", "XM1", "D", "gap1", "D", "XA.XM3", "XA.XM4", "D",
-                   "gap1", "XQ", "gap1", "D", "XC1", "XC2", "XC2", "XC1", "XC1", "XC2", "XC2", "XC1",
-                   "D"]},
+                   "gap1", "D", "XQ", "D"]},
+        {"kind": "nmos", "gate": "bottom", "up": ["vss"],
+         "items": ["D", "XM2", "XM1", "XM1", "XM2", "D"]},
         {"kind": "res", "up": ["ctrlg"],
-         "items": [("XS1", {"segments": 30}), ("XS2", {"segments": 30}),
+         "items": [("XS1", {"longest": 40}), ("XS2", {"longest": 40}),
                    ("XF1+XF2", {"at": (4.0, 10.0)}),
-                   ("XRL", {"segments": 6}), "XRB"]},
+                   ("XRL", {"longest": 41}), "XRB"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XP0", "D", "gap1", "D", "XP2", "XP1", "D", "gap1",
+         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D", "gap1", "D", "XK1", "XK2", "XK2", "XK1", "D"]},
+        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload", "x", "XA.nsense", "ctrl"],
+         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D", "gap1", "D", "XP0", "D", "gap1",
                    "D", "XA.XM5", "XA.XM6", "XA.XM6", "XA.XM5", "D"]},
-        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XK1", "XL1", "XL2", "XL1", "XL2", "XL1", "XL2", "XK2", "D"]},
-        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload", "ctrlg"],
-         "items": ["D", "XK2", "XL2", "XL1", "XL2", "XL1", "XL2", "XL1", "XK1", "D"]},
     ],
     "channels": [
         None,
-        (["ibias", "XA.tail", "tail", "r0", "nload", "nw", "ncas"], [],
-         ["tail", "r0", "a1", "a2", "b1", "b2"]),
+        (["ibias", "XA.tail", "tail", "r0", "nload"], [], ["tail", "r0", "a1", "a2", "b1", "b2"]),
         (["s1", "s2", "q0"], ["tie:vss"], ["s1", "s2", "q0", "XA.tail"]),
-        (["inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "ncas", "d1", "d2", "outn", "outp"],
-         [], ["outn", "outp", "sense", "x", "nload", "ctrl"]),
-        (["ctrlg"], [], ["x", "nload", "nw", "ncas", "XA.nsense", "ctrl"]),
-        ([], ["tie:vdd"], ["outp", "outn", "nload", "ctrlg"]),
+        (["inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "outn", "outp"],
+         [], ["inp", "inn", "outn", "outp", "s1", "s2"]),
+        ([], ["tie:vss"], ["outn", "outp", "sense", "x", "nload", "ctrl"]),
+        ([], ["ctrlg"], ["outp", "outn", "nload"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn", "nload", "ctrlg"], [], []),
+        (["outp", "outn", "nload", "x", "XA.nsense", "ctrl"], [], []),
     ],
     "trunks": ["vss", "inp", "tail", "XA.tail", "inn", "sense", "XA.nsense", "ibias", "ctrl",
-               "ctrlg", "vcm", "x", "nload", "outp", "nw", "ncas", "outn", "vdd"],
+               "vcm", "x", "nload", "outp", "s1", "s2", "outn", "vdd"],
 }
 
 

@@ -19,13 +19,13 @@ et4 trim4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
 
 * Cell bias diodes
 vl1 ib1 n1 0
-XL1 n1 n1 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL3 ib3 ib3 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL4 ib4 ib4 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL5 ib5 ib5 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL6 ib6 ib6 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL7 ib7 ib7 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL1 n1 n1 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL2 ib2 ib2 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL3 ib3 ib3 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL4 ib4 ib4 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL5 ib5 ib5 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL6 ib6 ib6 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL7 ib7 ib7 0 0 sg13_lv_nmos w=16u l=2u ng=2
 
 * Loads on vcm
 CCMFB vcm 0 0.35p

@@ -16,21 +16,21 @@ vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * Cell bias diodes
 vl1 ib1 n1 0
-XL1 n1 n1 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL1 n1 n1 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl2 ib2 n2 0
-XL2 n2 n2 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL2 n2 n2 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl3 ib3 n3 0
-XL3 n3 n3 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL3 n3 n3 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl4 ib4 n4 0
-XL4 n4 n4 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL4 n4 n4 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl5 ib5 n5 0
-XL5 n5 n5 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL5 n5 n5 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl6 ib6 n6 0
-XL6 n6 n6 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL6 n6 n6 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl7 ib7 n7 0
-XL7 n7 n7 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL7 n7 n7 0 0 sg13_lv_nmos w=16u l=2u ng=2
 vl8 ib8 n8 0
-XL8 n8 n8 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL8 n8 n8 0 0 sg13_lv_nmos w=16u l=2u ng=2
 
 .control
 * Results live in the constant plot, because every reset and op opens a new plot.

@@ -6,7 +6,7 @@ gm_cell characterisation: Gm, gain, common mode, HD3, headroom, noise
 .include ../../cells/gm_cell.spice
 .include ../../cells/cmfb_amp.spice
 
-.param tail_margin=50m ib=4u amp=50m
+.param tail_margin=30m ib=4u amp=50m
 
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}

@@ -7,7 +7,7 @@ gm_input characterisation: Gm, gain, common mode, HD3, headroom, noise
 .include ../../cells/gm_input.spice
 .include ../../cells/cmfb_amp.spice
 
-.param tail_margin=50m ib=4u amp=100m
+.param tail_margin=30m ib=4u amp=100m
 
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -56,7 +56,7 @@ let supply_ua = -1e6*i(vdd1)
 let total_ua = supply_ua + 1e6*@ib1[dc]
 
 * saturation margins, V_DS - V_DS,sat of every device, by group
-let sat = vector(12)
+let sat = vector(11)
 let sat[0] = @n.x1.xt1.nsg13_lv_nmos[vsat]
 let sat[1] = @n.x1.xt2.nsg13_lv_nmos[vsat]
 let sat[2] = @n.x1.xt3.nsg13_lv_nmos[vsat]
@@ -68,16 +68,11 @@ let sat[7] = @n.x1.xt8.nsg13_lv_nmos[vsat]
 let sat[8] = @n.x1.xt9.nsg13_lv_nmos[vsat]
 let sat[9] = @n.x1.xt10.nsg13_lv_nmos[vsat]
 let sat[10] = @n.x1.xt11.nsg13_lv_nmos[vsat]
-let sat[11] = @n.x1.xt12.nsg13_lv_nmos[vsat]
 let sat_tail_mv = 1000*vecmin(sat)
 let sat = vector(2)
 let sat[0] = @n.x1.xm1.nsg13_lv_nmos[vsat]
 let sat[1] = @n.x1.xm2.nsg13_lv_nmos[vsat]
 let sat_pair_mv = 1000*vecmin(sat)
-let sat = vector(2)
-let sat[0] = @n.x1.xc1.nsg13_lv_nmos[vsat]
-let sat[1] = @n.x1.xc2.nsg13_lv_nmos[vsat]
-let sat_cascode_mv = 1000*vecmin(sat)
 let sat = vector(2)
 let sat[0] = @n.x1.xl1.nsg13_lv_pmos[vsat]
 let sat[1] = @n.x1.xl2.nsg13_lv_pmos[vsat]
@@ -93,29 +88,24 @@ let sat[2] = @n.x1.xa.xm4.nsg13_lv_nmos[vsat]
 let sat[3] = @n.x1.xa.xm5.nsg13_lv_pmos[vsat]
 let sat[4] = @n.x1.xa.xm6.nsg13_lv_pmos[vsat]
 let sat_cmfb_mv = 1000*vecmin(sat)
-let sat = vector(8)
+let sat = vector(4)
 let sat[0] = @n.x1.xr0.nsg13_lv_nmos[vsat]
 let sat[1] = @n.x1.xq.nsg13_lv_nmos[vsat]
 let sat[2] = @n.x1.xp0.nsg13_lv_pmos[vsat]
 let sat[3] = @n.x1.xsl.nsg13_lv_nmos[vsat]
-let sat[4] = @n.x1.xr2.nsg13_lv_nmos[vsat]
-let sat[5] = @n.x1.xp2.nsg13_lv_pmos[vsat]
-let sat[6] = @n.x1.xp1.nsg13_lv_pmos[vsat]
-let sat[7] = @n.x1.xmd.nsg13_lv_nmos[vsat]
 let sat_bias_mv = 1000*vecmin(sat)
-let groups = vector(7)
+let groups = vector(6)
 let groups[0] = sat_tail_mv
 let groups[1] = sat_pair_mv
-let groups[2] = sat_cascode_mv
-let groups[3] = sat_load_mv
-let groups[4] = sat_control_mv
-let groups[5] = sat_cmfb_mv
-let groups[6] = sat_bias_mv
+let groups[2] = sat_load_mv
+let groups[3] = sat_control_mv
+let groups[4] = sat_cmfb_mv
+let groups[5] = sat_bias_mv
 let sat_min_mv = vecmin(groups)
 let pair_gm_over_id = @n.x1.xm1.nsg13_lv_nmos[gm]/@n.x1.xm1.nsg13_lv_nmos[ids]
 let pair_id_ua = 1e6*@n.x1.xm1.nsg13_lv_nmos[ids]
 print vcm_v vout_cm_error_mv supply_ua total_ua pair_id_ua pair_gm_over_id
-print sat_tail_mv sat_pair_mv sat_cascode_mv sat_load_mv sat_control_mv sat_cmfb_mv sat_bias_mv sat_min_mv
+print sat_tail_mv sat_pair_mv sat_load_mv sat_control_mv sat_cmfb_mv sat_bias_mv sat_min_mv
 
 * Gm and open-circuit gain at 10 Hz
 ac lin 1 10 10

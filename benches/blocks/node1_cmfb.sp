@@ -7,7 +7,7 @@ node 1 common-mode loops: gm_input, the T1 termination and G12, all three opened
 .include ../../cells/gm_input.spice
 .include ../../cells/cmfb_amp.spice
 
-.param tail_margin=50m ib=4u
+.param tail_margin=30m ib=4u
 
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.6

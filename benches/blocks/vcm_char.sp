@@ -17,29 +17,29 @@ vt3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * Input cell stand-in on ib1
-* Tail at the bias diode's density, pair at the assumed pair density, 2.9 kOhm per side.
-XIN ib1 ib1 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XINT it ib1 0 0 sg13_lv_nmos w=42u l=2u ng=10
-RINP it isp 2.9k
-RINN it isn 2.9k
-XINP pd vcm isp 0 sg13_lv_nmos w=21u l=1u ng=4
-XINN pd vcm isn 0 sg13_lv_nmos w=21u l=1u ng=4
+* Tail of 10.5 units, pair and degeneration as in gm_input.
+XIN ib1 ib1 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XINT it ib1 0 0 sg13_lv_nmos w=168u l=2u ng=21
+RINP it isp 4.1k
+RINN it isn 4.1k
+XINP pd vcm isp 0 sg13_lv_nmos w=128u l=8u ng=16
+XINN pd vcm isn 0 sg13_lv_nmos w=128u l=8u ng=16
 
-* Loop cell stand-in on ib2, 1.3 kOhm per side
-XLC ib2 ib2 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XLCT ltail ib2 0 0 sg13_lv_nmos w=32u l=2u ng=8
+* Loop cell stand-in on ib2, 8.5 units, 1.3 kOhm per side
+XLC ib2 ib2 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XLCT ltail ib2 0 0 sg13_lv_nmos w=136u l=2u ng=17
 RLCP ltail lsp 1.3k
 RLCN ltail lsn 1.3k
-XLCP pd vcm lsp 0 sg13_lv_nmos w=16u l=1u ng=4
-XLCN pd vcm lsn 0 sg13_lv_nmos w=16u l=1u ng=4
+XLCP pd vcm lsp 0 sg13_lv_nmos w=16u l=4u ng=8
+XLCN pd vcm lsn 0 sg13_lv_nmos w=16u l=4u ng=8
 vpd pd 0 {vdd-0.35}
 
 * Other cells' bias diodes
-XL3 ib3 ib3 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL4 ib4 ib4 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL5 ib5 ib5 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL6 ib6 ib6 0 0 sg13_lv_nmos w=4u l=2u ng=1
-XL7 ib7 ib7 0 0 sg13_lv_nmos w=4u l=2u ng=1
+XL3 ib3 ib3 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL4 ib4 ib4 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL5 ib5 ib5 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL6 ib6 ib6 0 0 sg13_lv_nmos w=16u l=2u ng=2
+XL7 ib7 ib7 0 0 sg13_lv_nmos w=16u l=2u ng=2
 
 * Loads on vcm
 * Seven CMFB inputs and the stage in front through its 1 kOhm source resistance.
