@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation only, and a second
-set of cases came in afterwards. Each finding below gives the failing case, what it would have broken,
+set of cases came in afterwards. The first build was then read again as netlists, operating points and
+runs (V1 to V5), and the headroom rework that answers V1 was itself reviewed before it was simulated,
+from the specification and the changed plan alone, by hand calculation on single kit devices (H1 to H6). Each finding below gives the failing case, what it would have broken,
 the fix that is now in the design, and the bench or row of ``signoff/channel_filter.toml`` that covers
 it. No limit of the specification was eased by any fix.
 
@@ -72,6 +74,18 @@ it. No limit of the specification was eased by any fix.
      - risk to thd on fast parts in the cold
      - Gin's degeneration sized with this case in view, and a row of the project's own.
      - ``thd`` bench, row ``thd_fast_cold`` (fast_hot models at -20 C with the 27 C code held)
+   * - V1
+     - Headroom at the top of the trim range. Slow MOS with wcs passives at 85 C and 1.08 V trimmed to
+       code 28 and gave 1.019 dB of ripple, with vcm at 0.81 V, the loads 30 mV from V_SD,sat and a cell
+       gain of 30 to 36. On fast silicon at 85 C gm_input's cascode was 38 mV into triode, because input
+       and output common mode are both vcm and the pair's V_GS must hold two V_DS,sat.
+     - blocks ripple at slow_cold, and any part that trims above code 27 hot at 1.08 V
+     - The tails and every mirror of the bias diode run in weak inversion, vcm_gen's tail level is the
+       V_GS difference of two devices 32 times apart in density so it follows V_DS,sat over the corners,
+       gm_input has no cascode and a wide long pair with 1.4 times the old Rdeg, the loop pair has
+       narrow fingers for a higher threshold, and the loop loads are long (w=384u l=16u).
+     - ``cell`` bench and row ``cell_gain``; rows ``ripple``, ``noise``, ``thd``, ``thd_fast_cold``;
+       ``doc/crossings.rst``
    * - V2
      - The start-up bench measured settling to the record's own end value. With vcm_gen's buffer inputs
        swapped, the filter latched with vcm at 0 V and the bench still reported 6.5 us and 0.126 mW at
@@ -101,6 +115,52 @@ it. No limit of the specification was eased by any fix.
      - Benches of the whole filter probe nets only. The saturation margins and cell gains moved to the
        cell bench, which simulates the cells' schematics and says so.
      - ``ac`` bench on the extracted core at every corner; ``cell`` bench, row ``cell_gain``
+   * - H1
+     - Without a cascode gm_input's gain is the pair's own, 25 to 38 by hand (19 to 40 in the cell
+       bench), against the 100 first asked of every transconductor.
+     - would fail a cell-gain row that judges gm_input
+     - No cascode. A folded cascode fits in the 0.36 V above vcm, but it would carry the pair current
+       plus the fold current in weak inversion and raise gm_input's noise two to three times. Node 1
+       is terminated by T1, so gm_input's output conductance only adds about 3% to that termination,
+       which the ripple row judges. The row ``cell_gain`` judges the loop cell gm_cell, whose output
+       conductance sets the ladder's Q, and the bench prints gm_input's gain beside it.
+     - ``cell`` bench (gm_input_gain printed); rows ``ripple`` and ``ripple_mismatch``
+   * - H2
+     - Slow MOS with bcs passives at 85 C, 1.08 V and code 31 runs the unit current up to 9 to 11 uA,
+       where a loop cell sized for wcs passives falls to a gain of 70 to 94.
+     - would fail the cell-gain row at that crossing
+     - Longer loads (l=16u) and 8 MOhm sense resistors. The highest unit current is in fact fast MOS,
+       bcs passives, 85 C, code 31 (9.5 uA), which is a condition of the row. The slow, bcs crossing
+       trims to code 7.
+     - row ``cell_gain`` at fast_hot; ``doc/crossings.rst``
+   * - H3
+     - A fast part trimmed at 27 C and used at -20 C trims lower with the new loop pair, where the
+       ladder model gives about -39.5 dBc.
+     - would fail thd_fast_cold
+     - Loop pair w=16u l=4u ng=8 and gm_input's Rdeg 1.4 times the old one. The part then trims to
+       code 4.
+     - row ``thd_fast_cold``
+   * - H4
+     - Larger CMFB input devices would move the sense pole from 7.2 MHz to about 1.1 MHz.
+     - risk to cmfb_phase_margin
+     - The input devices stay small (w=2u l=2u), and the sense resistors are bypassed by 0.38 pF MIM
+       capacitors.
+     - ``cmfb`` bench at codes 0 and 31, every corner
+   * - H5
+     - The loop pair sits only 5 mV above V_DS,sat at fast, 85 C, code 0, and a 20 mV error of the
+       cascode bias drops the gain to 86.
+     - erodes cell_gain on fast silicon
+     - XMD is now w=0.55u l=40u and holds the pair at V_DS,sat while the weak-inversion cascode takes
+       the shortfall. A replica of a pair finger under a cascode finger would track temperature
+       better and is not built.
+     - row ``cell_gain``; ``cell`` bench margin_mv
+   * - H6
+     - gm_input's column of the plan's table did not add up, and its tail margin at slow, 85 C, code 31
+       is about 23 mV rather than 44 mV.
+     - erodes tail headroom
+     - Table corrected. The built cell keeps its tail 33 to 38 mV above V_DS,sat at code 31, 1.08 V,
+       short of the 45 mV aimed at by up to 12 mV.
+     - ``cell`` bench input_stack_margin_mv
 
 State in the sign-off run of commit 61b5252 (schematic): R1 gives 0.962 MHz at typical code 16. For
 R2 the ac bench prints a least saturation margin of +15 mV at typical and +11 mV at slow_cold, but

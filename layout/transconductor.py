@@ -24,7 +24,7 @@ ROW_CLEARANCE = 0.3
 ITEM_GAP = 0.8
 PIN_WIDTH = 0.5
 PIN_PITCH = 2.5
-CELL_HEIGHT = 236.0
+CELL_HEIGHT = 225.5
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -305,6 +305,60 @@ def draw_resistor(canvas, device, segments, length, x, y, name, nets, up_nets, r
     return placed
 
 
+def draw_sense_pair(canvas, first, second, segments, x, y, name):
+    """Two equal resistors with a shared end as one band of horizontal segments, the upper a mirror
+    image of the lower, so the shared ends meet in the middle and every end leaves on the left."""
+    ends = [(device["nets"]["p"], device["nets"]["n"]) for device in (first, second)]
+    shared = set(ends[0]) & set(ends[1])
+    if len(shared) != 1 or (first["w"], first["l"]) != (second["w"], second["l"]):
+        raise ValueError(f"{name}: the pair must share exactly one net and its size")
+    if segments % 2:
+        raise ValueError(f"{name}: an odd segment count leaves the far ends on the right")
+    shared = shared.pop()
+    outer = [next(net for net in pair if net != shared) for pair in ends]
+    length = first["l"] / segments
+    if abs(snap(length) - length) > 1e-6:
+        raise ValueError(f"{name}: {segments} segments of {length} um are off grid")
+    pitch = 1.4
+    params = {"w": f"{first['w']:g}u", "l": f"{length:g}u", "b": "0", "NumberOfSegments": segments,
+              "SegmentConnection": "Serial", "SegmentSpacing": f"{pitch:g}u"}
+    master = canvas.pcell(first["kind"], params)
+    layout = canvas.layout
+    outline = master.dbbox()
+    pins = pya.Region(master.begin_shapes_rec(layout.layer(*LAYERS["metal1_pin"]))).merged()
+    pads = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in pins.each()),
+                  key=lambda box: (box.bottom, box.left))
+    start, end = pads[0], pads[segments - 1]
+
+    # transposed, so the free heads face left
+    band_left = x + 2.0
+    lower = pya.DTrans(pya.DTrans.M45, pya.DVector(0, 0))
+    box = lower * outline
+    lower = pya.DTrans(pya.DTrans.M45, pya.DVector(snap(band_left - box.left), snap(y - box.bottom)))
+    upper = pya.DTrans(pya.DTrans.R270, pya.DVector(0, 0))
+    shift_y = (lower * end).center().y + pitch - (upper * end).center().y
+    upper = pya.DTrans(pya.DTrans.R270, pya.DVector(snap(band_left - (upper * outline).left), snap(shift_y)))
+    for trans in (lower, upper):
+        canvas.cell.insert(pya.DCellInstArray(master.cell_index(), trans))
+    band = (lower * outline) + (upper * outline)
+    placed = Placed(name, x, band.bottom, band.right, band.top)
+
+    # shared ends joined like the kit's own links, then taken out to the left
+    low_start, low_end = lower * start, lower * end
+    high_start, high_end = upper * start, upper * end
+    canvas.box("metal1", low_end.left, low_end.bottom, low_end.right, high_end.top, shared)
+    middle = (low_end.center().y + high_end.center().y) / 2
+    x_shared = low_end.left - 0.9
+    canvas.box("metal1", x_shared - PAD / 2, middle - 0.15, low_end.right, middle + 0.15, shared)
+    x_upper = x_shared - 0.9
+    level = high_start.center().y
+    canvas.box("metal1", x_upper - PAD / 2, level - 0.15, high_start.right, level + 0.15, outer[1])
+    canvas.routed.append(("metal1", low_start, outer[0]))
+    placed.terminals += [(outer[0], low_start.center().x, low_start.center().y, True),
+                         (shared, x_shared, middle, True), (outer[1], x_upper, level, True)]
+    return placed
+
+
 def draw_mim_pair(canvas, first, second, x, y):
     """Two cap_cmim side by side on one Metal5 bottom plate; each top plate leaves upward to its own via."""
     size = first["w"]
@@ -392,6 +446,11 @@ class Transconductor:
                                        up_nets)
                 for name in chain:
                     self.used[name] = self.used.get(name, 0) + 1
+            elif "|" in item:
+                first, second = item.split("|")
+                placed = draw_sense_pair(canvas, self.devices[first], self.devices[second],
+                                         options["segments"], x, y, item)
+                self.used[first] = self.used[second] = 1
             elif "+" in item:
                 first, second = item.split("+")
                 dx, dy = options["at"]
@@ -649,17 +708,21 @@ class Transconductor:
 #
 # Rows run bottom up. A row item is a device (named once per unit when it is split into equal
 # units), "D" for a one-finger dummy of the nearest device's finger, "FIRST:LAST" for a series
-# chain of equal resistors drawn as one segmented PCell, "A+B" for the two sense capacitors over
-# the row, or "gapN". A terminal goes to the channel above when its net is in the row's "up"
-# list and to the one below otherwise. Each channel lists its tracks bottom up in three parts:
-# those served from the row below, at most one shared by both rows, and those served from the
-# row above. "tie:" puts a substrate or well tie under the track. Nets on more than one channel
-# need a trunk, and the six ports' trunks carry on up as the pin strips.
+# chain of equal resistors drawn as one segmented PCell, "A|B" for the two sense resistors in one
+# band, "A+B" for the two sense capacitors over the row, or "gapN". A terminal goes to the channel
+# above when its net is in the row's "up" list and to the one below otherwise. Each channel lists
+# its tracks bottom up in three parts: those served from the row below, at most one shared by both
+# rows, and those served from the row above. "tie:" puts a substrate or well tie under the track.
+# Nets on more than one channel need a trunk, and the six ports' trunks carry on up as the pin
+# strips.
 #
 # A resistor can be given a fixed number of serial "segments", or the "longest" segment that its
-# row allows, so a change of length in the netlist only changes the segment count. The gm_cell
-# loads fill eight rows of four three-finger units, with L1 and L2 alternating along every row and
-# the rows following the order ABBAABBA. The gm_input pair is split over two rows the same way.
+# row allows, so a change of length in the netlist only changes the segment count. Keep the rhigh
+# segments long, because every segment is extracted as a device of its own, and with a few hundred
+# of them in the core the filter's operating point needed source stepping. The sense resistors
+# are laid across the cell in 200 um segments for that reason. The gm_cell loads fill eight rows
+# of four three-finger units, with L1 and L2 alternating along every row and the rows following
+# the order ABBAABBA. The gm_input pair is split over two rows the same way.
 
 GM_CELL = {
     "rows": [
@@ -673,10 +736,10 @@ GM_CELL = {
                 "outp", "outn"],
          "items": ["D", "XM1", "XM2", "XM2", "XM1", "XM1", "XM2", "XM2", "XM1", "D", "gap1",
                    "D", "XA.XM3", "XA.XM4", "D", "gap1", "XQ", "gap1",
-                   "D", "XC1", "XC2", "XC2", "XC1", "XC1", "XC2", "XC2", "XC1", "D"]},
+                   "D", "XC1", "XC2", "XC2", "XC1", "XC1", "XC2", "XC2", "XC1", "XC1", "XC2", "XC2",
+                   "XC1", "D"]},
         {"kind": "res", "up": ["ctrlg"],
-         "items": [("XS1", {"longest": 40}), ("XS2", {"longest": 40}),
-                   ("XF1+XF2", {"at": (4.0, 10.0)}),
+         "items": [("XS1|XS2", {"segments": 12}), ("XF1+XF2", {"at": (4.0, 8.0)}),
                    ("XRL", {"longest": 41}), "XRB"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
          "items": ["D", "XP0", "XP0", "D", "gap1", "D", "XP2", "XP1", "D"]},
@@ -732,7 +795,7 @@ GM_INPUT = {
                    "XT9", "XT10", "XA.XM1", "XT11", "D", "gap1", "XSL"]},
         {"kind": "res", "up": ["s1", "s2", "q0"],
          "items": [("XRQ", {"longest": 22}), "XRA3:XRA22", "XRA2", "XRA1", "XRB1", "XRB2",
-                   "XRB3:XRB22"]},
+                   "XRB3:XRB22", ("XRL", {"segments": 3, "rotate": True})]},
         {"kind": "nmos", "gate": "top",
          "up": ["inp", "inn", "outp", "outn", "XA.nsense", "ctrl", "sense", "vcm", "x"],
          "items": ["D", "XM1", "XM2", "XM2", "XM1", "D", "gap1", "D", "XA.XM3", "XA.XM4", "D",
@@ -740,9 +803,7 @@ GM_INPUT = {
         {"kind": "nmos", "gate": "bottom", "up": ["vss"],
          "items": ["D", "XM2", "XM1", "XM1", "XM2", "D"]},
         {"kind": "res", "up": ["ctrlg"],
-         "items": [("XS1", {"longest": 40}), ("XS2", {"longest": 40}),
-                   ("XF1+XF2", {"at": (4.0, 10.0)}),
-                   ("XRL", {"longest": 41}), "XRB"]},
+         "items": [("XS1|XS2", {"segments": 6}), ("XF1+XF2", {"at": (4.0, 0.0)}), "XRB"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
          "items": ["D", "XL1", "XL2", "XL1", "XL2", "D", "gap1", "D", "XK1", "XK2", "XK2", "XK1", "D"]},
         {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload", "x", "XA.nsense", "ctrl"],
@@ -751,11 +812,11 @@ GM_INPUT = {
     ],
     "channels": [
         None,
-        (["ibias", "XA.tail", "tail", "r0", "nload"], [], ["tail", "r0", "a1", "a2", "b1", "b2"]),
+        (["ibias", "XA.tail", "tail", "r0"], ["nload"], ["tail", "r0", "a1", "a2", "b1", "b2", "x"]),
         (["s1", "s2", "q0"], ["tie:vss"], ["s1", "s2", "q0", "XA.tail"]),
         (["inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "outn", "outp"],
          [], ["inp", "inn", "outn", "outp", "s1", "s2"]),
-        ([], ["tie:vss"], ["outn", "outp", "sense", "x", "nload", "ctrl"]),
+        ([], ["tie:vss"], ["outn", "outp", "sense", "ctrl"]),
         ([], ["ctrlg"], ["outp", "outn", "nload"]),
         ([], ["tie:vdd"], []),
         (["outp", "outn", "nload", "x", "XA.nsense", "ctrl"], [], []),
