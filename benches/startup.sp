@@ -25,7 +25,7 @@ while k < 2
   alterparam ramp = $&ramp_end
   reset
   let stop = ramp_end + 80u
-  let step = ramp_end/1000 + 20n
+  let step = ramp_end/1000 + 100n
   tran $&step $&stop 0 $&step uic
   let error1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2 - v(vcm)
   let error2 = (v(xdut.xcore.n2p)+v(xdut.xcore.n2n))/2 - v(vcm)

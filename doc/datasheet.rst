@@ -4,8 +4,9 @@ channel_filter datasheet
 The channel_filter is a fully differential third-order Chebyshev gm-C low-pass for the zero-IF
 baseband of a low-power receiver on IHP SG13G2. It has 0.5 dB of ripple and a -3 dB cutoff of
 1.0 MHz after a production trim, runs from 1.08 to 1.32 V and from -20 to 85 C, and uses sg13_lv
-devices only. Every figure below comes from ngspice on the schematic (no layout is drawn yet), and
-each one names the run that made it.
+devices only. Every figure below comes from ngspice with the ladder core drawn and extracted (the
+bias generator, trim DAC and vcm generator stay schematic), unless it says otherwise, and each one
+names the run that made it.
 
 How it works
 ------------
@@ -15,10 +16,14 @@ inductor becomes a gyrator (G21 and G12 with C2), and the two terminations becom
 that read their own node (T1 and T3). The input cell Gin only sets the passband gain, which is
 -6.0 dB ideally.
 
-Each transconductor is an NMOS pair with split source degeneration, NMOS cascodes and PMOS loads. Most
-of the load current comes from fixed PMOS devices, and small PMOS control devices beside them take
-the output of the cell's own common-mode feedback amplifier, which compares the resistively sensed
-output common mode with vcm. A cell delivers Gm·vid/2 into each output, so a capacitor floating
+Each loop transconductor (gm_cell) is an NMOS pair with split source degeneration, NMOS cascodes and
+long PMOS loads. The input cell (gm_input) has a wide, long pair with about three times the
+degeneration and no cascode, because its inputs and outputs share vcm and its pair's V_GS cannot hold
+a cascode on fast silicon. Most of the load current comes from fixed PMOS devices, and small PMOS
+control devices beside them take the output of the cell's own common-mode feedback amplifier, which
+compares the resistively sensed output common mode with vcm. The tails run in weak inversion, and
+vcm_gen copies the loop cell's input stack above a tail level that follows the tails' V_DS,sat, so
+the loads keep their headroom at 85 C, 1.08 V and the top of the trim range. A cell delivers Gm·vid/2 into each output, so a capacitor floating
 between the two sides integrates at Gm/(2C), and the floating values are C = g·Gm/(2wp), where wp is
 the ripple edge (0.8565 MHz). Each node also carries about 2 pF of MIM from each side to vss, which
 makes the node the dominant pole of its common-mode loops.
@@ -59,9 +64,10 @@ Production trim
 
 The test floor trims at 27 C and 1.2 V. The procedure (``geoladder/trim.py``) measures the cutoff
 at codes 0, 16 and 31, fits ln f as a quadratic in the code, measures the predicted code and its
-neighbours, and keeps the measured code nearest 1.0 MHz, with at most six measurements in all. The
-code is then held over supply and temperature. On the schematic the typical corner trims to code 18,
-slow silicon (slow_cold models) to code 28 and fast silicon to code 8.
+neighbours, and then keeps measuring outward until the nearest measured code and a measured
+neighbour lie on either side of 1.0 MHz. It keeps the measured code nearest 1.0 MHz. A regular part
+takes six measurements, a part with a kink in its DAC law a few more, and the search stops at twelve
+and says so in its record. The code is then held over supply and temperature.
 
 Note that the input cell follows the code less than the loop cells, so the passband gain moves with
 the code. In the dac sweep of the same sign-off run it goes from -5.7 dB at code 0 to -7.3 dB at

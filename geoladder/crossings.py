@@ -55,9 +55,9 @@ BENCHES = [
     Bench("trim_dac", "benches/blocks/dac_law.sp", {"saturation_margin_v_31": (0, None), "ratio_0_16": (None, 0.75),
                                                    "ratio_31_16": (1.25, None)}),
     Bench("vcm_gen", "benches/blocks/vcm_char.sp", {"input_tail_margin_min": (0, None), "loop_tail_margin_min": (0, None)}),
-    Bench("gm_cell, gm_input at code 0", "benches/cell.sp", {"gain": (100, None), "margin_mv": (0, None)},
+    Bench("gm_cell, gm_input at code 0", "benches/cell.sp", {"gm_cell_gain": (100, None)},
           top=True, params=("code=0",)),
-    Bench("gm_cell, gm_input at code 31", "benches/cell.sp", {"gain": (100, None), "margin_mv": (0, None)},
+    Bench("gm_cell, gm_input at code 31", "benches/cell.sp", {"gm_cell_gain": (100, None)},
           top=True, params=("code=31",)),
     Bench("cmfb_amp loops at code 31", "benches/cmfb.sp", {"phase_margin_deg": (55, None)}, top=True,
           params=("code=31",), worst={"phase_margin_deg": min}),
@@ -135,7 +135,8 @@ def commit():
 
 
 def shown(figures, limits):
-    names = list(limits) + [name for name in ("code", "f3db_mhz", "margin_mv", "gain") if name not in limits]
+    shown_too = ("code", "f3db_mhz", "gm_input_gain", "margin_mv", "load_margin_mv", "input_stack_margin_mv")
+    names = list(limits) + [name for name in shown_too if name not in limits]
     return ", ".join(f"{name} {figures[name]:.4g}" for name in names if figures and name in figures)
 
 
@@ -152,7 +153,10 @@ def report(results, seconds, workers):
         f"{commit()}, on {datetime.date.today().isoformat()}, in {seconds / 60:.1f} minutes on {workers} workers. "
         "The whole filter was trimmed at 27 C and 1.2 V with the crossing's models and measured with that code "
         "held at the crossing, and ten mismatch samples of the same trim bench ran with slow_cold's models at "
-        "85 C and 1.08 V. None of these runs is part of the sign-off.",
+        "85 C and 1.08 V. None of these runs is part of the sign-off. Each run is judged by the limits in "
+        "geoladder/crossings.py: the sign-off's own rows where the bench stands for one (cell_gain, "
+        "cutoff_held, ripple, attenuation_3mhz, cmfb_phase_margin, lowpass), and working bounds for the "
+        "bias, DAC and vcm benches. The other figures are shown as printed.",
         "",
         f"{len(results)} runs, {len(misses)} with a miss or a failed run.",
         "",

@@ -44,8 +44,9 @@ class Conditions:
         return Conditions(header, self.netlist, self.folder)
 
 
-def deck(conditions, code, analysis, sine=(0, 1)):
-    """The testbench of benches/filter_load.spice at one trim code, with a .control body and an optional sine (peak V, Hz)."""
+def deck(conditions, code, analysis, sine=(0, 1), options=""):
+    """The testbench of benches/filter_load.spice at one trim code, with a .control body, an optional sine (peak V, Hz)
+    and option cards."""
     trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits(code)))
     return f"""* channel_filter at trim code {code}
 {conditions.header}{conditions.netlist}.include "{ROOT}/benches/filter_load.spice"
@@ -53,7 +54,7 @@ def deck(conditions, code, analysis, sine=(0, 1)):
 
 Vdd vdd 0 {{vdd}}
 {trims}
-
+{options}
 .control
 {analysis}
 .endc
@@ -64,7 +65,9 @@ Vdd vdd 0 {{vdd}}
 def ac_response(conditions, code, name, start=1e3, stop=10e6):
     """(freq, gain_db) of v(outp, outn) over v(sig) at one code."""
     analysis = f"ac dec 40 {start:g} {stop:g}\nlet gain_db = db(v(outp)-v(outn))\nwrdata {name}.txt gain_db"
-    spice.run(deck(conditions, code, analysis), conditions.folder, name)
+    # KLU solves the extracted core about a quarter faster and moves a cutoff by ppm. It stays out of
+    # .noise, which it breaks.
+    spice.run(deck(conditions, code, analysis, options=".option klu"), conditions.folder, name)
     freq, (gain,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
     return freq, gain
 
