@@ -3,8 +3,10 @@
 * with every CMFB loop of that node's cells active and once with their ctrl nodes held by 1 F, and
 * T = Zopen/Zclosed - 1. No wire is cut. The holds name the ctrl nets as the extracted, flat core
 * does (xgin_ctrl for xgin.ctrl), so this deck runs on the extracted core only. The injection and
-* holds change by alter, so every analysis starts from the first operating point.
+* holds change by alter, so every analysis starts from the first operating point. KLU solves the
+* extracted core about a quarter faster.
 .include filter_tb.spice
+.option klu
 
 * common-mode injection
 Ij1p 0 xdut.xcore.n1p dc 0 ac 0

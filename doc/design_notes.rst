@@ -102,14 +102,20 @@ Cell gain near 100 on fast silicon at code 0
    The same diode gives the pair only -4 to +12 mV at -20 C, where the gain is above 170, because its
    V_GS falls less with temperature than the cascode's.
 
-Cell gain on fast silicon at 85 C, 1.08 V and code 31
-   After the rework gm_cell's gain was 95.7 there, the one condition of the 24 below 100. At that
-   operating point the output conductance of 2.1 uS splits into 0.9 uS from the cascoded NMOS side
-   (the cascode only 11 mV above V_DS,sat), 0.61 uS from the load, 0.50 uS from the control device and
-   0.13 uS from the sense resistors. Loads of w=480u l=20u gave 99.1, and cascodes at l=2u 88.5, since
-   their V_DS,sat rose. Cascodes of w=96u l=1u (from 64u), deeper in weak inversion, give 101.2 there
-   and 101.2 to 314 over the 24 conditions of the cell bench (schematic, hand runs of
-   ``benches/cell.sp`` with the bias chain).
+Cell gain on fast silicon at 85 C, 1.08 V and code 31 (still missed)
+   After the rework gm_cell's gain is 95.7 there, the one condition of the 24 of the cell_gain row
+   below 100 (``signoff sim signoff/channel_filter.toml cell --corner fast_hot --at code=31 --at
+   temp=85 --at vdd=1.08``, schematic). At that operating point the output conductance of 2.1 uS
+   splits into about 0.9 uS from the cascoded NMOS side (the cascode only 11 mV above V_DS,sat),
+   0.61 uS from the load, 0.50 uS from the control device and 0.13 uS from the sense resistors.
+   Three attempts are recorded, each by the cell bench at that condition with the bias chain. Loads of
+   w=480u l=20u gave 99.1. Cascodes at l=2u gave 88.5, since their V_DS,sat rose. Cascodes of w=96u
+   l=1u gave 101.2 there and at least 101.2 at all 24 conditions, but the whole filter on the
+   schematic then found a latched operating point at slow_cold (-20 C, 1.08 V) at six codes of the
+   dac sweep (cutoff 0.18 to 0.42 MHz, step 307%), which the w=64u cascodes do not (largest step
+   2.30%). A latched equilibrium is worse than a gain of 95.7 at a code that a fast part never trims
+   to (it takes code 4 to 10), so the cascodes stay at w=64u and the row stays on the pending list
+   with 95.7 as its best figure.
 
 Load current mismatch after a tail change
    Cutting gm_input's tail from 11.5 to 10.5 units left the fixed loads at the old ratio, so the control
@@ -186,6 +192,34 @@ First vcm replica
 vcm buffer ringing
    With a 0.35 pF Miller capacitor the buffer's output impedance peaked at 60 kOhm near 4 MHz. A
    2 pF cap_cmim brought the peak down to 41 kOhm at 1.6 MHz.
+
+Layout and extraction
+---------------------
+
+Cutoff 4.6% low on the extracted core
+   The first extraction put the typical cutoff at code 16 at 0.918 MHz against 0.962 MHz on the
+   schematic with its estimated wire loads. The arrays' own plate-to-plate wiring adds 0.42 to 0.48 pF
+   between p and n, and the bottom plates and cells add the rest. With slow silicon then trimming two
+   codes higher, the cutoff held at 85 C and 1.08 V moved by 10.3% and the ripple reached 1.33 dB
+   (first whole sign-off run on the extracted core, old cells). cap_c1 now has 17 units a half and 5
+   grounded a side, cap_c2 10 and 10, about 3.7% less on each node, which gives 0.983 MHz at typical,
+   code 16 (``signoff sim signoff/channel_filter.toml ac --corner typical``, extracted core). An odd
+   count of grounded units in cap_c2 (9 and 14) found no common-centroid map.
+
+Operating point of 50 s on the extracted core
+   The sense resistors were first drawn as serial PCell segments of 40 um, and Magic extracts each
+   segment as a device, so the core held 792 rhigh devices. ngspice's operating point of the whole
+   filter then failed dynamic and true gmin stepping and fell back to source stepping, 50 s a run
+   against 1.3 s on the schematic, which made the sign-off run hours long. Merging the segments in a
+   copy of the netlist converged in 8 s. The sense resistors are now drawn as 200 um horizontal
+   segments (165 rhigh devices in all), and every operating point converges by dynamic gmin stepping
+   again.
+
+Hold nodes of the cmfb bench
+   The cmfb deck holds each cell's ctrl node with a capacitor named by its schematic path
+   (``xdut.xcore.xgin.ctrl``). The extracted core is flat and names that net ``xgin_ctrl``, so the
+   holds landed on new, empty nodes and every loop gain came out zero (``db`` of zero). The deck now
+   uses the extracted names and runs on the extracted core only.
 
 ngspice in the benches
 ----------------------

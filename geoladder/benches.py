@@ -9,7 +9,7 @@ from .trim import search
 TARGET_HZ = 1e6
 THD_AMPLITUDE = 0.1  # 200 mVppd differential
 THD_FREQUENCY = 200e3
-THD_PERIODS = 12
+THD_PERIODS = 8
 THD_KEPT = 5
 
 
