@@ -76,9 +76,11 @@ code 31 at slow_cold.
 Results
 -------
 
-The sign-off run of commit 61b5252 by ``.ci/run`` gave these figures on the schematic (copied from
-its ``spec/table.md``). Where names a corner and the conditions changed from it, and the trimmed code
-is the one the production trim procedure picked at 27 C and 1.2 V.
+The sign-off run of commit dba679c by ``.ci/run`` gave these figures (copied from its
+``spec/table.md``), with the ladder core drawn and extracted and bias_gen, trim_dac and vcm_gen as
+schematics, which is why signoff labels each status "on the schematic". Where names a corner and the
+conditions changed from it, and the trimmed code is the one the production trim procedure picked at
+27 C and 1.2 V. The cell gain row simulates the transconductors' own schematics.
 
 .. list-table::
    :header-rows: 1
@@ -91,109 +93,109 @@ is the one the production trim procedure picked at 27 C and 1.2 V.
      - Status
    * - Cutoff (-3 dB) at trim code 16, typical corner
      - at least 0.9, at most 1.1
-     - 0.96173
+     - 0.98021
      - MHz
      - typical code=16
      - met on the schematic
    * - Cutoff (-3 dB) at trim code 16, untrimmed, every corner
      - at least 0.7, at most 1.4
-     - 0.802
+     - 0.80685
      - MHz
      - slow_cold code=16
      - met on the schematic
    * - Cutoff error from 1.0 MHz after trim at 27 C
      - at most 3
-     - 0.38366
+     - 0.59808
      - %
      - fast_hot temp=27 vdd=1.2
      - met on the schematic
    * - Cutoff error from 1.0 MHz with the 27 C code held over supply and temperature
      - at most 10
-     - 7.1359
+     - 3.0862
      - %
-     - slow_cold temp=85 vdd=1.08
+     - fast_hot temp=-20 vdd=1.08
      - met on the schematic
    * - Passband ripple at the trimmed code
      - at most 1
-     - 1.019
+     - 0.59827
      - dB
-     - slow_cold temp=85 vdd=1.08
-     - missed on the schematic
+     - fast_hot temp=85 vdd=1.32
+     - met on the schematic
    * - Passband ripple at the trimmed code, mismatch samples
      - at most 1
-     - 0.57467
+     - 0.60137
      - dB
-     - typical sample 7
+     - typical sample 2
      - met on the schematic
    * - Attenuation at 3 MHz relative to DC at the trimmed code
      - at least 26
-     - 34.09
+     - 34.304
      - dB
      - slow_cold temp=-20 vdd=1.32
      - met on the schematic
    * - Integrated input-referred noise, 1 kHz to 1 MHz, at 85 C
      - at most 150
-     - 120.38
+     - 119.6
      - uVrms
      - slow_cold temp=85
      - met on the schematic
    * - Integrated input-referred noise, stretch goal
      - at most 100
-     - 120.38
+     - 119.6
      - uVrms
      - slow_cold temp=85
      - missed on the schematic (stretch)
    * - THD at 200 mVppd and 200 kHz
      - at most -40
-     - -50.995
+     - -50.692
      - dBc
-     - fast_hot
+     - slow_cold
      - met on the schematic
    * - THD at 200 mVppd and 200 kHz, mismatch samples
      - at most -40
-     - -50.855
+     - -51.596
      - dBc
-     - typical sample 2
+     - typical sample 3
      - met on the schematic
    * - Common-mode feedback phase margin, worst ladder node
      - at least 55
-     - 62.6
+     - 65.485
      - deg
-     - fast_hot code=0
+     - fast_hot code=31
      - met on the schematic
    * - Time from the supply ramp's end until bias and output common mode settle
      - at most 50
-     - 11.064
+     - 28.506
      - us
-     - slow_cold code=31
+     - slow_cold code=0
      - met on the schematic
    * - Supply power at the highest trim code, typical corner
      - at most 1
-     - 0.71828
+     - 0.73103
      - mW
      - typical code=31
      - met on the schematic
    * - Largest cutoff step between adjacent trim codes
      - at most 2.5
-     - 2.3641
+     - 2.4107
      - %
      - slow_cold
      - met on the schematic
    * - Largest cutoff step between adjacent trim codes, mismatch samples
      - at most 2.5
-     - 2.3873
+     - 2.298
      - %
      - typical sample 5
      - met on the schematic
    * - Cutoff at code 0 over the cutoff at code 16, typical corner
      - at most 0.75
-     - 0.72732
+     - 0.73293
      - 
      - typical
      - met on the schematic
    * - Cutoff at code 31 over the cutoff at code 16, typical corner
      - at least 1.25
-     - 1.2935
+     - 1.2875
      - 
      - typical
      - met on the schematic
@@ -205,15 +207,22 @@ is the one the production trim procedure picked at 27 C and 1.2 V.
      - not measured
    * - THD at 200 mVppd and 200 kHz, fast part trimmed at 27 C and used at -20 C
      - at most -40
-     - -44.07
+     - -43.616
      - dBc
      - fast_hot temp=-20
      - met on the schematic
+   * - Differential gain (Gm over output conductance) of the loop transconductor gm_cell, on its schematic, with CMFB closed and next-stage load
+     - at least 100
+     - 95.669
+     - 
+     - fast_hot code=31 temp=85 vdd=1.08
+     - missed on the schematic
 
 .. image:: plots/response_typical.png
 
 The plot is the AC response of the schematic at the typical corner, at code 16 and at the trimmed
-code. It is generated by ``make typical`` (``geoladder/demo.py``) and copied into ``doc/plots``.
+code, from the first build (with estimated wire loads, before the headroom rework). It is generated by
+``make typical`` (``geoladder/demo.py``) and has not been redrawn for the extracted core yet.
 
 Layout
 ------
@@ -222,15 +231,19 @@ Layout
 
 The ladder core (seven transconductors in a row, the routing channel above them and the three
 capacitor arrays on top) is drawn by ``layout/ladder_core.py`` from the kit's PCells and extracted
-for every figure above. LAYOUT_LINE
+for every figure above. It measures 1781 um by 497 um, has zero DRC errors and an LVS match in
+the same run, and carries 31.2 pF of extracted wiring capacitance in all.
 
 Known limits of this version
 ----------------------------
 
-- The integrated noise is NOISE_RANGE uVrms, within the specification's 150 uVrms but above the
+- The integrated noise is 104 to 120 uVrms, within the specification's 150 uVrms but above the
   100 uVrms stretch goal.
 - The input cell has no cascode, so its own gain (Gm over output conductance) is only 19 to 40. Node 1
   is terminated, and this adds about 3% to the termination, which the ripple figures include.
 - On fast silicon at 85 C the loop cells' cascodes sit up to 36 mV inside triode at code 0 (the cell
   bench's margin), while the cell gain stays above 120 there.
+- gm_cell's gain is 95.7 at fast silicon, 85 C, 1.08 V and code 31, against the 100 aimed at (a
+  fast part trims to codes 4 to 10), and 89.9 at slow MOS with bcs passives at 85 C, 1.08 V and code
+  31 (``doc/crossings.rst``).
 - The behavioural model and its agreement figure are not built yet.

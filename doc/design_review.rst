@@ -162,10 +162,13 @@ it. No limit of the specification was eased by any fix.
        short of the 45 mV aimed at by up to 12 mV.
      - ``cell`` bench input_stack_margin_mv
 
-State in the sign-off run of commit 61b5252 (schematic): R1 gives 0.962 MHz at typical code 16. For
-R2 the ac bench prints a least saturation margin of +15 mV at typical and +11 mV at slow_cold, but
--26 mV in the input cell's cascode at fast_hot, which is on the pending list, and the ripple row
-misses by 0.019 dB at slow silicon, 85 C and 1.08 V. R3 gives at least 62.6 degrees at every node
-and corner, with common-mode errors of 11 mV or less. R4 gives steps of at most 2.36% (2.39% over
-the mismatch samples) and ratios of 0.727 and 1.294. R5 gives -51.0 dBc at the worst corner and
--50.9 dBc over the samples, R6 104 to 120 uVrms, and S1 -44.1 dBc.
+State in the sign-off run of commit dba679c by ``.ci/run`` (ladder core drawn and extracted, bias,
+DAC and vcm generator schematic). R1 gives 0.980 MHz at typical code 16. R2 and V1 give ripple of at
+most 0.598 dB over every supply and temperature crossing of the three corners, and the cutoff held
+within 3.1%. The cell bench (schematic) gives gm_cell a gain of 101 to 292 at 23 of its 24 conditions
+and 95.7 at fast silicon, 85 C, 1.08 V and code 31, which stands on the pending list with its three
+attempts. R3 gives at least 65.5 degrees at every node and corner. R4 gives steps of at most 2.41%
+(2.30% over the mismatch samples) and ratios of 0.733 and 1.288. R5 gives -50.7 dBc at the worst
+corner and -51.6 dBc over the samples, R6 104 to 120 uVrms, S1 and H3 -43.6 dBc, and V2's start-up
+settles to the intended point within 28.5 us, while the planted swap of vcm_gen's buffer inputs fails
+the startup row. The crossings are in ``doc/crossings.rst``.
