@@ -246,3 +246,8 @@ These are tool traps, kept here because each one first showed up as a wrong figu
   both kinds.
 - Vectors made with ``let`` after an ``op`` vanish once ``reset`` opens a new plot.
 - A node named ``lt`` is read as the less-than operator in ``let`` expressions.
+- On the extracted core an AC run costs about 5 s against 1 s on the schematic, most of it the
+  operating point. KLU (``.option klu``) makes the dac, cmfb and trim-search AC runs about a quarter
+  faster and moves a cutoff by a few ppm. It stays out of the noise bench, because it breaks
+  ``.noise``. The dac deck sets the trim pins by ``alter`` instead of ``alterparam`` and ``reset``,
+  which saves parsing the netlist 32 times, with equal cutoffs.

@@ -30,9 +30,11 @@ signoff labels a row "on the schematic" while any block of the run is still sche
 those three. The cell_gain row simulates the transconductors' own schematics, biased through the real
 bias chain. The run ended SIGNOFF OPEN: cell_gain misses at one of its 24 conditions (95.7 against
 100 at fast silicon, 85 C, 1.08 V and code 31) and the model row has no model yet. Both stand on the
-pending list, `signoff/pending`, with the parts not built yet. The same run of
-`signoff/ladder_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, both planted faults
-caught, and the extracted core alone at 0.941 to 1.004 MHz over the three corners (row core_lowpass).
+pending list, `signoff/pending`, with the parts not built yet. The planted start-up fault (vcm_gen's
+buffer inputs swapped, `tests/faults/`) failed the startup row, as it must. The same run of
+`signoff/ladder_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout
+fault caught by LVS, and the extracted core alone at 0.941 to 1.004 MHz over the three corners (row
+core_lowpass).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
