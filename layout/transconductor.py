@@ -724,6 +724,14 @@ class Transconductor:
 # of four three-finger units, with L1 and L2 alternating along every row and the rows following
 # the order ABBAABBA. The gm_input pair is split over two rows the same way.
 
+# gm_cell's loads: eight rows of four 3-finger units between dummies, L1 and L2 alternating along each
+# row, the rows in ABBA order, gates facing the channel between each pair of rows
+LOAD_ORDER = [("top", "AB"), ("bottom", "BA"), ("top", "BA"), ("bottom", "AB"),
+              ("top", "AB"), ("bottom", "BA"), ("top", "BA"), ("bottom", "AB")]
+LOAD_ROWS = [{"kind": "pmos", "gate": gate, "up": ["vdd"] if gate == "bottom" else ["outp", "outn", "nload"],
+              "items": ["D"] + [f"XL{'1' if side == 'A' else '2'}" for side in pair * 2] + ["D"]}
+             for gate, pair in LOAD_ORDER]
+
 GM_CELL = {
     "rows": [
         {"kind": "nmos", "gate": "top", "up": ["ibias", "tail", "r0", "XA.tail", "nload", "nw", "ncas"],
@@ -747,23 +755,7 @@ GM_CELL = {
                    "D", "XA.XM5", "XA.XM6", "XA.XM6", "XA.XM5", "D"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
          "items": ["D", "XK1", "XK2", "XK2", "XK1", "D"]},
-        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
-         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
-        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
-        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
-         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
-        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
-        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
-         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
-        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
-        {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload"],
-         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D"]},
-        {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D"]},
-    ],
+    ] + LOAD_ROWS,
     "channels": [
         None,
         (["ibias", "XA.tail", "tail", "r0", "nload", "nw", "ncas"], [], ["tail", "r0", "a1", "b1"]),
