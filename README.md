@@ -24,7 +24,8 @@ bias_gen --iref--> trim_dac --ib1..ib7--> ladder_core      trim0..trim4 --> trim
 ## Results
 
 The table below is spec/table.md of the sign-off run made by `.ci/run` on a clean clone of commit
-dba679c (`signoff run signoff/channel_filter.toml`). Every row of the filter ran on the ladder core as
+dba679c (`signoff run signoff/channel_filter.toml`). A second clean-clone run of 2d666ae, whose only
+change to the design is a tidier floor-plan table that draws the same geometry, gave the same table. Every row of the filter ran on the ladder core as
 drawn and extracted by signoff (capacitance only), with bias_gen, trim_dac and vcm_gen as schematics.
 signoff labels a row "on the schematic" while any block of the run is still schematic, which here means
 those three. The cell_gain row simulates the transconductors' own schematics, biased through the real
@@ -110,9 +111,10 @@ regenerates the capacitor arrays and checks them against the committed netlists,
 measures LU.b and the wide-metal spacing on it with our own script (`layout/rules.py`), runs pytest,
 then `signoff run` on each configuration in `signoff/` (the whole filter in
 `signoff/channel_filter.toml`, the drawn core in `signoff/ladder_core.toml`), and prints the pending
-list. That run of `.ci/run` took 28.5 minutes of wall time and 126 CPU-minutes (`time make test`:
-real 28m28s, user 125m50s) on 8 cores, with `make crossings` running beside it. This is slightly
-above the 120 CPU-minutes that a 2-core machine can afford within CI's 120 minutes. Most of it is the
+list. The clean-clone run of 2d666ae, alone on the machine, took 19.2 minutes of wall time and 119
+CPU-minutes (`time make test`: real 19m14s, user 118m30s) on 8 cores, just inside the 120 CPU-minutes
+that a 2-core machine can afford within CI's 120 minutes (the run of dba679c, with `make crossings`
+beside it, took 126 CPU-minutes). Most of it is the
 dac sweep (32 AC runs at each of 11 corners and samples) and the trim, THD and start-up runs on the
 extracted core, whose operating point takes about 3 s against 0.3 s on the schematic.
 
