@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: setup test pytest signoff generated layout rules snapshot typical crossings clean
+.PHONY: setup test pytest signoff generated layout rules snapshot typical response crossings records clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -37,10 +37,20 @@ test: generated layout rules pytest signoff
 typical:
 	$(PYTHON) -m geoladder.demo --corner $(CORNER)
 
+# The datasheet's response over corners and codes, on the extracted core
+response: layout
+	signoff extract signoff/ladder_core.toml ladder_core
+	$(PYTHON) -m geoladder.demo --datasheet
+
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
 crossings: layout
 	signoff extract signoff/ladder_core.toml ladder_core
 	$(PYTHON) -m geoladder.crossings --workers 4
+
+# Long records outside CI, on the extracted core; writes doc/records.rst and its plots
+records: layout
+	signoff extract signoff/ladder_core.toml ladder_core
+	$(PYTHON) -m geoladder.records --workers 3
 
 clean:
 	rm -rf build

@@ -221,6 +221,21 @@ Hold nodes of the cmfb bench
    holds landed on new, empty nodes and every loop gain came out zero (``db`` of zero). The deck now
    uses the extracted names and runs on the extracted core only.
 
+Behavioural model
+-----------------
+
+Model cutoff 1.5% low without the cells' phase lag
+   The first Verilog-A ladder took each cell's Gm, output conductance, input and output capacitance
+   and HD3 term from the schematic characterisation and the node capacitances from the extracted
+   core, and put the cutoff 1.3 to 1.9% below the transistors' at every corner and code (typical,
+   code 16: 1.57% low; typical in the model bench, the other two corners in hand runs with the lag
+   set to zero). The same gap showed on the schematic, so extraction was not the cause. The cells'
+   Gm lags at 1 MHz (gm_cell by 0.61 degrees, gm_input by 4.0 degrees, typical, code 16), and the
+   lag of the loop cells raises the ladder's Q and moves the -3 dB point up. The model now carries
+   that lag as one pole (``tau``), taken from the phase of Gm at 1 MHz in the characterisation, and
+   lands 0.29 to 0.38% below the transistors (``signoff sim ... model`` at each corner, extracted
+   core).
+
 ngspice in the benches
 ----------------------
 

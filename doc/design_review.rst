@@ -115,6 +115,16 @@ it. No limit of the specification was eased by any fix.
      - Benches of the whole filter probe nets only. The saturation margins and cell gains moved to the
        cell bench, which simulates the cells' schematics and says so.
      - ``ac`` bench on the extracted core at every corner; ``cell`` bench, row ``cell_gain``
+   * - V6
+     - The extracted core is flat and holds no cells, so a model bench cannot characterise gm_cell or
+       gm_input inside it, and a slip planted in a cell's schematic reaches LVS but not the simulated
+       netlist. Shorting one rppd head moves a Gm by 1.35%, which the trim absorbs.
+     - model_agreement and the model's fault cannot be built as first planned
+     - The model bench characterises the cells' schematics through the real bias_gen, trim_dac and
+       vcm_gen and labels them so, and takes the node capacitances from the extracted core. The planted
+       fault that moves a figure of the model doubles the DAC's most significant bank in trim_dac, which
+       stays schematic and feeds every cell.
+     - ``model`` bench, row ``model_agreement``; the dac_msb_double fault fails ``lowpass_typical``
    * - H1
      - Without a cascode gm_input's gain is the pair's own, 25 to 38 by hand (19 to 40 in the cell
        bench), against the 100 first asked of every transconductor.
