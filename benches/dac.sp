@@ -6,6 +6,8 @@
 .option klu
 
 .control
+* Every AC plot of the extracted core holds all its nodes, about 110 MB a code, unless the saves are cut.
+save v(outp) v(outn)
 let supply = @vdd[dc]
 let k = 0
 while k < 32

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import filterbench, measure, spice
+from . import filterbench, measure
 from .trim import search
 
 TARGET_HZ = 1e6
@@ -60,21 +60,9 @@ FIGURES = {"trim": trim_figures, "noise": noise_figures, "thd": thd_figures}
 def main(argv=None):
     parser = argparse.ArgumentParser(description="A command bench of the sign-off, or the same by hand at one corner.")
     parser.add_argument("bench", choices=FIGURES)
-    parser.add_argument("--corner", default="typical", choices=spice.CORNERS, help="outside the sign-off only")
-    parser.add_argument("--temp", type=float, help="outside the sign-off only")
-    parser.add_argument("--vdd", type=float, help="outside the sign-off only")
-    parser.add_argument("--seed", type=int, help="outside the sign-off only: a mismatch sample")
-    parser.add_argument("--folder", help="outside the sign-off only")
-    parser.add_argument("--extracted", action="store_true", help="outside the sign-off only: the extracted core")
+    filterbench.add_hand_options(parser)
     args = parser.parse_args(argv)
-    try:
-        conditions = filterbench.Conditions.from_environment(args.corner, args.folder, args.seed, args.temp, args.vdd,
-                                                             args.extracted)
-        found = FIGURES[args.bench](conditions)
-    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return measure.print_figures(found)
+    return filterbench.run_bench(FIGURES[args.bench], args)
 
 
 if __name__ == "__main__":

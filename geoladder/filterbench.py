@@ -2,10 +2,11 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
 from . import spice
-from .measure import read_wrdata
+from .measure import MeasurementError, print_figures, read_wrdata
 from .trim import bits
 
 ROOT = spice.ROOT
@@ -42,6 +43,29 @@ class Conditions:
             if count != 1:
                 raise ValueError("the model header has no single .param vdd card to change")
         return Conditions(header, self.netlist, self.folder)
+
+
+def add_hand_options(parser, seed=True):
+    """The options of a command bench run by hand at one corner, which the sign-off sets by environment."""
+    parser.add_argument("--corner", default="typical", choices=spice.CORNERS, help="outside the sign-off only")
+    parser.add_argument("--temp", type=float, help="outside the sign-off only")
+    parser.add_argument("--vdd", type=float, help="outside the sign-off only")
+    if seed:
+        parser.add_argument("--seed", type=int, help="outside the sign-off only: a mismatch sample")
+    parser.add_argument("--folder", help="outside the sign-off only")
+    parser.add_argument("--extracted", action="store_true", help="outside the sign-off only: the extracted core")
+
+
+def run_bench(figures, args, folder=None):
+    """Print a command bench's figures at the run's conditions; 1 with a message when a run or reading fails."""
+    try:
+        conditions = Conditions.from_environment(args.corner, args.folder or folder, getattr(args, "seed", None),
+                                                 args.temp, args.vdd, args.extracted)
+        found = figures(conditions)
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return print_figures(found)
 
 
 def deck(conditions, code, analysis, sine=(0, 1), options=""):

@@ -590,21 +590,9 @@ def model_figures(conditions):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The model bench of the sign-off, or the same by hand at one corner.")
-    parser.add_argument("--corner", default="typical", choices=spice.CORNERS, help="outside the sign-off only")
-    parser.add_argument("--temp", type=float, help="outside the sign-off only")
-    parser.add_argument("--vdd", type=float, help="outside the sign-off only")
-    parser.add_argument("--folder", help="outside the sign-off only")
-    parser.add_argument("--extracted", action="store_true", help="outside the sign-off only: the extracted core")
+    filterbench.add_hand_options(parser, seed=False)
     args = parser.parse_args(argv)
-    try:
-        folder = args.folder or ROOT / "build/hand" / f"model-{args.corner}"
-        conditions = filterbench.Conditions.from_environment(args.corner, folder, None, args.temp, args.vdd,
-                                                             args.extracted)
-        found = model_figures(conditions)
-    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return measure.print_figures(found)
+    return filterbench.run_bench(model_figures, args, ROOT / "build/hand" / f"model-{args.corner}")
 
 
 if __name__ == "__main__":

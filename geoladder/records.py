@@ -60,7 +60,8 @@ HELD_BAND_PCT = 10.0
 RIPPLE_LIMIT_DB = 1.0
 ATTENUATION_LIMIT_DB = 26.0
 
-SWEEP_ANALYSIS = """let supply = @vdd[dc]
+SWEEP_ANALYSIS = """save v(outp) v(outn)
+let supply = @vdd[dc]
 let k = 0
 while k < 32
   let level0 = supply*(floor(k/1)-2*floor(k/2))
