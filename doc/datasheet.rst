@@ -4,35 +4,37 @@ channel_filter datasheet
 The channel_filter is a fully differential third-order Chebyshev gm-C low-pass for the zero-IF
 baseband of a low-power receiver on IHP SG13G2. It has 0.5 dB of ripple and a -3 dB cutoff of
 1.0 MHz after a production trim, runs from 1.08 to 1.32 V and from -20 to 85 C, and uses sg13_lv
-devices only. Every figure below comes from ngspice with the ladder core drawn and extracted (the
-bias generator, trim DAC and vcm generator stay schematic), unless it says otherwise, and each one
-names the run that made it.
+devices only. It is built for low input-referred noise, about 104 to 120 uVrms from 1 kHz to 1 MHz at
+85 C, because flicker noise in the baseband sets the receiver's sensitivity.
 
-How it works
-------------
+Every figure below comes from ngspice with the ladder core drawn and extracted (capacitance only) and
+the bias generator, trim DAC and vcm generator on their schematics, unless it says otherwise, and each
+one names the run that made it.
 
-The filter simulates a doubly terminated LC ladder with g1 = g3 = 1.596 and g2 = 1.097. The
-inductor becomes a gyrator (G21 and G12 with C2), and the two terminations become transconductors
-that read their own node (T1 and T3). The input cell Gin only sets the passband gain, which is
--6.0 dB ideally.
+Operating conditions
+--------------------
 
-Each loop transconductor (gm_cell) is an NMOS pair with split source degeneration, NMOS cascodes and
-long PMOS loads. The input cell (gm_input) has a wide, long pair with about three times the
-degeneration and no cascode, because its inputs and outputs share vcm and its pair's V_GS cannot hold
-a cascode on fast silicon. Most of the load current comes from fixed PMOS devices, and small PMOS
-control devices beside them take the output of the cell's own common-mode feedback amplifier, which
-compares the resistively sensed output common mode with vcm. The tails run in weak inversion, and
-vcm_gen copies the loop cell's input stack above a tail level that follows the tails' V_DS,sat, so
-the loads keep their headroom at 85 C, 1.08 V and the top of the trim range. A cell delivers Gm·vid/2 into each output, so a capacitor floating
-between the two sides integrates at Gm/(2C), and the floating values are C = g·Gm/(2wp), where wp is
-the ripple edge (0.8565 MHz). Each node also carries about 2 pF of MIM from each side to vss, which
-makes the node the dominant pole of its common-mode loops.
+.. list-table::
+   :header-rows: 1
 
-The degeneration and the resistor of the constant-gm bias are the same composite of short rppd
-segments and about 7% rsil, whose first-order temperature coefficients cancel, so Gm follows 1/R
-and the cutoff follows 1/(RC). The trim DAC scales every cell's current by
-(1 + u·k)/(1 - v·k) with u = 0.0257 and v = 0.0141, which keeps the cutoff step between adjacent
-codes nearly constant over the 32 codes.
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - Input common mode
+     - vcm, the filter's own output pin
+   * - Source
+     - up to 1 kOhm a side
+   * - Load
+     - up to 1 pF a side, no resistive load below 10 MOhm differential
+   * - Signal
+     - 200 mVppd differential for THD below -40 dBc
+   * - Trim
+     - 5-bit code, set once at 27 C and 1.2 V and held
+   * - Supply current
+     - 0.61 mA at code 31, typical corner (0.73 mW at 1.2 V)
 
 Pins
 ----
@@ -45,10 +47,10 @@ Pins
      - Function
    * - inp, inn
      - input
-     - differential input, common mode at vcm, from a source of up to 1 kOhm a side
+     - differential input, common mode at vcm
    * - outp, outn
      - output
-     - differential output at vcm, for up to 1 pF a side; no resistive load below 10 MOhm differential
+     - differential output, common mode at vcm
    * - trim0 .. trim4
      - input
      - trim code k, CMOS levels, trim0 the least significant bit
@@ -59,28 +61,86 @@ Pins
      - supply
      - 1.08 to 1.32 V
 
+How it works
+------------
+
+The filter simulates a doubly terminated LC ladder with g1 = g3 = 1.596 and g2 = 1.097. The
+inductor becomes a gyrator (G21 and G12 with C2), and the two terminations become transconductors
+that read their own node (T1 and T3). The input cell Gin only sets the passband gain, which is
+-6.0 dB ideally and -6.9 dB at the typical corner and code 16.
+
+Each loop transconductor (gm_cell) is an NMOS pair with split source degeneration, NMOS cascodes and
+long PMOS loads. The input cell (gm_input) has a wide, long pair with about three times the
+degeneration and no cascode, because its inputs and outputs share vcm and its pair's V_GS cannot hold
+a cascode on fast silicon. Most of the load current comes from fixed PMOS devices, and small PMOS
+control devices beside them take the output of the cell's own common-mode feedback amplifier, which
+compares the resistively sensed output common mode with vcm. The tails run in weak inversion, and
+vcm_gen copies the loop cell's input stack above a tail level that follows the tails' V_DS,sat, so
+the loads keep their headroom at 85 C, 1.08 V and the top of the trim range.
+
+A cell delivers Gm·vid/2 into each output, so a capacitor floating between the two sides integrates
+at Gm/(2C), and the floating values are C = g·Gm/(2wp), where wp is the ripple edge (0.8565 MHz).
+Each node also carries about 2 pF of MIM from each side to vss, which makes the node the dominant
+pole of its common-mode loops.
+
+The degeneration and the resistor of the constant-gm bias are the same composite of short rppd
+segments and about 7% rsil, whose first-order temperature coefficients cancel, so Gm follows 1/R
+and the cutoff follows 1/(RC). The trim DAC scales every cell's current by (1 + u·k)/(1 - v·k) with
+u = 0.0257 and v = 0.0141, which keeps the cutoff step between adjacent codes nearly constant over
+the 32 codes.
+
+.. image:: plots/response_corners.png
+
+The response at each corner at codes 0, 16 and 31 and at the code that the production trim picks
+(``python3 -m geoladder.demo --datasheet``, the code of ``make response``, run on the extracted core
+of commit 34a05c7's layout just before the plotting code was committed in 833c7e3). The trimmed curve is drawn at the
+corner's own supply and temperature with the code found at 27 C and 1.2 V.
+
 Production trim
 ---------------
 
 The test floor trims at 27 C and 1.2 V. The procedure (``geoladder/trim.py``) measures the cutoff
 at codes 0, 16 and 31, fits ln f as a quadratic in the code, measures the predicted code and its
 neighbours, and then keeps measuring outward until the nearest measured code and a measured
-neighbour lie on either side of 1.0 MHz. It keeps the measured code nearest 1.0 MHz. A regular part
-takes six measurements, a part with a kink in its DAC law a few more, and the search stops at twelve
-and says so in its record. The code is then held over supply and temperature.
+neighbour lie on either side of 1.0 MHz. It keeps the measured code nearest 1.0 MHz and holds it over
+supply and temperature. Each of the 25 trims in the sign-off run took five or six measurements, and the 100 mismatch
+samples of the long records took three to six (a sample whose target lies above code 31 stops after
+the three fit codes). The search stops at twelve measurements and says so in its
+record.
+
+For example, a typical part measures 0.718, 0.980 and 1.262 MHz at codes 0, 16 and 31, the fit
+points at code 17, and codes 16, 17 and 18 settle it at code 17 (0.999 MHz). A fast part at 85 C
+trims to about code 7, and a slow part at -20 C to about code 27.
+
+.. image:: plots/records_cutoff.png
+
+The cutoff of all 32 codes at each corner, with the band 0.97 to 1.03 MHz (``make records``,
+extracted core). The shading spans -20 to 85 C and 1.08 to 1.32 V. A typical part holds code 17
+within 2.6% over supply and temperature, a slow part code 27 within 2.9% and a fast part code 7 within
+3.1%. Over 100 mismatch samples with slow_cold's models, trimmed at 27 C and held at 85 C and 1.08 V,
+the trimmed cutoff lies within 0.89% of 1.0 MHz, the held cutoff within 4.5% (mean -3.1%, sigma
+0.7%), and the ripple stays below 0.61 dB, so every sample meets the specification. One of the 27 sweeps (typical at -20 C and
+1.2 V) was stopped by the out-of-memory killer in the run of 833c7e3 and stands in ``doc/records.rst``
+as failed. The same sweep in a run of the same code just before gave 0.708 to 1.271 MHz.
 
 Note that the input cell follows the code less than the loop cells, so the passband gain moves with
-the code. In the dac sweep of the same sign-off run it goes from -5.7 dB at code 0 to -7.3 dB at
-code 31 at slow_cold.
+the code, from -5.7 dB at code 0 to -7.3 dB at code 31 at slow_cold.
 
 Results
 -------
 
-The sign-off run of commit dba679c by ``.ci/run`` gave these figures (copied from its
-``spec/table.md``), with the ladder core drawn and extracted and bias_gen, trim_dac and vcm_gen as
-schematics, which is why signoff labels each status "on the schematic". Where names a corner and the
-conditions changed from it, and the trimmed code is the one the production trim procedure picked at
-27 C and 1.2 V. The cell gain row simulates the transconductors' own schematics.
+The table is spec/table.md of ``signoff run signoff/channel_filter.toml`` in the working tree that
+became commit 833c7e3 (not a clean clone; the clean-clone ``.ci/run`` of 833c7e3 lost its dac runs to
+the out-of-memory killer while ``make records`` ran beside it, see the README), with its margin to each limit added by ``geoladder/results.py``. A positive margin is the
+distance inside the limit, in the row's unit. Where names the worst corner and the conditions
+changed from it, and the trimmed code is the one the production trim picked at 27 C and 1.2 V. signoff
+labels every status "on the schematic", because bias_gen, trim_dac and vcm_gen stay schematic in
+every run. The cell gain row simulates the transconductors' own schematics, and the model row
+compares the behavioural model with the transistors.
+
+.. results start
+
+.. Generated by geoladder/results.py from the spec/table.md of the signoff run of the working tree that became commit 833c7e3 (not a clean clone); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -90,139 +150,202 @@ conditions changed from it, and the trimmed code is the one the production trim 
      - Worst
      - Unit
      - Where
+     - Margin
      - Status
    * - Cutoff (-3 dB) at trim code 16, typical corner
      - at least 0.9, at most 1.1
-     - 0.98021
+     - 0.9802
      - MHz
      - typical code=16
+     - 0.08021
      - met on the schematic
    * - Cutoff (-3 dB) at trim code 16, untrimmed, every corner
      - at least 0.7, at most 1.4
-     - 0.80685
+     - 0.8068
      - MHz
      - slow_cold code=16
+     - 0.1069
      - met on the schematic
    * - Cutoff error from 1.0 MHz after trim at 27 C
      - at most 3
-     - 0.59808
+     - 0.5981
      - %
      - fast_hot temp=27 vdd=1.2
+     - 2.402
      - met on the schematic
    * - Cutoff error from 1.0 MHz with the 27 C code held over supply and temperature
      - at most 10
-     - 3.0862
+     - 3.086
      - %
      - fast_hot temp=-20 vdd=1.08
+     - 6.914
      - met on the schematic
    * - Passband ripple at the trimmed code
      - at most 1
-     - 0.59827
+     - 0.5983
      - dB
      - fast_hot temp=85 vdd=1.32
+     - 0.4017
      - met on the schematic
    * - Passband ripple at the trimmed code, mismatch samples
      - at most 1
-     - 0.60137
+     - 0.6014
      - dB
      - typical sample 2
+     - 0.3986
      - met on the schematic
    * - Attenuation at 3 MHz relative to DC at the trimmed code
      - at least 26
-     - 34.304
+     - 34.3
      - dB
      - slow_cold temp=-20 vdd=1.32
+     - 8.304
      - met on the schematic
    * - Integrated input-referred noise, 1 kHz to 1 MHz, at 85 C
      - at most 150
      - 119.6
      - uVrms
      - slow_cold temp=85
+     - 30.4
      - met on the schematic
    * - Integrated input-referred noise, stretch goal
      - at most 100
      - 119.6
      - uVrms
      - slow_cold temp=85
+     - -19.6
      - missed on the schematic (stretch)
    * - THD at 200 mVppd and 200 kHz
      - at most -40
-     - -50.692
+     - -50.69
      - dBc
      - slow_cold
+     - 10.69
      - met on the schematic
    * - THD at 200 mVppd and 200 kHz, mismatch samples
      - at most -40
-     - -51.596
+     - -51.6
      - dBc
      - typical sample 3
+     - 11.6
      - met on the schematic
    * - Common-mode feedback phase margin, worst ladder node
      - at least 55
-     - 65.485
+     - 65.48
      - deg
      - fast_hot code=31
+     - 10.48
      - met on the schematic
    * - Time from the supply ramp's end until bias and output common mode settle
      - at most 50
-     - 28.506
+     - 28.51
      - us
      - slow_cold code=0
+     - 21.49
      - met on the schematic
    * - Supply power at the highest trim code, typical corner
      - at most 1
-     - 0.73103
+     - 0.731
      - mW
      - typical code=31
+     - 0.269
      - met on the schematic
    * - Largest cutoff step between adjacent trim codes
      - at most 2.5
-     - 2.4107
+     - 2.411
      - %
      - slow_cold
+     - 0.0893
      - met on the schematic
    * - Largest cutoff step between adjacent trim codes, mismatch samples
      - at most 2.5
      - 2.298
      - %
      - typical sample 5
+     - 0.202
      - met on the schematic
    * - Cutoff at code 0 over the cutoff at code 16, typical corner
      - at most 0.75
-     - 0.73293
+     - 0.7329
      - 
      - typical
+     - 0.01707
      - met on the schematic
    * - Cutoff at code 31 over the cutoff at code 16, typical corner
      - at least 1.25
-     - 1.2875
+     - 1.288
      - 
      - typical
+     - 0.0375
      - met on the schematic
    * - Verilog-A model cutoff against the transistors' cutoff
      - at most 3
-     - 
+     - 0.3833
      - %
-     - 
-     - not measured
+     - slow_cold
+     - 2.617
+     - met on the schematic
    * - THD at 200 mVppd and 200 kHz, fast part trimmed at 27 C and used at -20 C
      - at most -40
-     - -43.616
+     - -43.62
      - dBc
      - fast_hot temp=-20
+     - 3.616
      - met on the schematic
    * - Differential gain (Gm over output conductance) of the loop transconductor gm_cell, on its schematic, with CMFB closed and next-stage load
      - at least 100
-     - 95.669
+     - 95.67
      - 
      - fast_hot code=31 temp=85 vdd=1.08
+     - -4.331
      - missed on the schematic
 
-.. image:: plots/response_typical.png
+.. results end
 
-The plot is the AC response of the schematic at the typical corner, at code 16 and at the trimmed
-code, from the first build (with estimated wire loads, before the headroom rework). It is generated by
-``make typical`` (``geoladder/demo.py``) and has not been redrawn for the extracted core yet.
+Noise
+-----
+
+.. image:: plots/records_noise.png
+
+Input-referred and output noise density at the typical corner and 85 C, at five codes
+(``make records``, extracted core). Flicker noise of the input pairs sets the density below about
+20 kHz. The integrated input-referred noise from 1 kHz to 1 MHz is 150.0 uVrms at code 0, 111.8 at
+code 16 and 104.8 at code 31 (ngspice's inoise_total, the figure of the noise row). A part trims
+toward the higher codes as it gets slower, so the noise row's worst is the slow part at code 27.
+Note that ngspice's total reads above the integral of its own input-referred density where the gain
+falls inside the band (132.1 uVrms at code 0 by the density, 107.8 at code 16), so the row's figure is
+pessimistic.
+
+Linearity
+---------
+
+.. image:: plots/records_thd.png
+
+THD against amplitude at 200 kHz and against frequency at 200 mVppd, at the trimmed code
+(``make records``, extracted core). At 200 mVppd and 200 kHz the typical part gives -51.5 dBc and a
+fast part trimmed at 27 C and used at -20 C gives -43.6 dBc. THD reaches -40 dBc at about 380 mVppd
+on a typical part and about 250 mVppd on a fast, cold part. Above 200 kHz the filter attenuates the
+harmonics themselves, so the figure there understates the distortion inside the ladder.
+
+Behavioural model
+-----------------
+
+``model/transconductor.va`` is a Verilog-A transconductor for OpenVAF. It carries a Gm with one
+pole of lag, a third-order term for HD3, a differential output conductance, input and output
+capacitance, a common-mode conductance that stands in for the cell's CMFB, and white and flicker
+output noise. The model bench (``geoladder/model.py``) fits gm_cell and gm_input on their schematics
+at each corner and code, biased through the real bias_gen, trim_dac and vcm_gen, and takes the node
+capacitances from the extracted core. It builds the ladder of models with the same source and load
+and compares its cutoff with the transistors' at codes 0, 16 and 31.
+
+In the sign-off run of the results table the model's cutoff lies 0.33% below the transistors' at
+the typical corner, 0.38% at slow_cold and 0.30% at fast_hot (worst of the three codes), against the
+specification's 3%. Over all 32 codes in ``make records`` it stays within 0.4% at each corner, its
+THD at 200 mVppd and 200 kHz is -52.9 dBc against -51.5 dBc on the transistors (typical) and -43.9
+against -43.6 dBc (fast part at -20 C), and its integrated input-referred noise at 85 C follows the
+transistors' density integral within 2% (see ``doc/records.rst``). The model carries no mismatch.
+
+.. image:: plots/records_model.png
 
 Layout
 ------
@@ -232,7 +355,7 @@ Layout
 The ladder core (seven transconductors in a row, the routing channel above them and the three
 capacitor arrays on top) is drawn by ``layout/ladder_core.py`` from the kit's PCells and extracted
 for every figure above. It measures 1781 um by 497 um, has zero DRC errors and an LVS match in
-the same run, and carries 31.2 pF of extracted wiring capacitance in all.
+the clean-clone run of ``signoff/ladder_core.toml`` of 2d666ae (same layout), and carries 31.2 pF of extracted wiring capacitance in all.
 
 Known limits of this version
 ----------------------------
@@ -241,9 +364,6 @@ Known limits of this version
   100 uVrms stretch goal.
 - The input cell has no cascode, so its own gain (Gm over output conductance) is only 19 to 40. Node 1
   is terminated, and this adds about 3% to the termination, which the ripple figures include.
-- On fast silicon at 85 C the loop cells' cascodes sit up to 36 mV inside triode at code 0 (the cell
-  bench's margin), while the cell gain stays above 120 there.
-- gm_cell's gain is 95.7 at fast silicon, 85 C, 1.08 V and code 31, against the 100 aimed at (a
-  fast part trims to codes 4 to 10), and 89.9 at slow MOS with bcs passives at 85 C, 1.08 V and code
-  31 (``doc/crossings.rst``).
-- The behavioural model and its agreement figure are not built yet.
+- gm_cell's gain is 95.7 at fast silicon, 85 C, 1.08 V and code 31, against the 100 of the cell_gain
+  row (a fast part trims to codes 4 to 10), and 89.9 at slow MOS with bcs passives at 85 C, 1.08 V and
+  code 31 (``doc/crossings.rst``). Both stand open on the pending list.

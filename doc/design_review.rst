@@ -181,4 +181,6 @@ attempts. R3 gives at least 65.5 degrees at every node and corner. R4 gives step
 (2.30% over the mismatch samples) and ratios of 0.733 and 1.288. R5 gives -50.7 dBc at the worst
 corner and -51.6 dBc over the samples, R6 104 to 120 uVrms, S1 and H3 -43.6 dBc, and V2's start-up
 settles to the intended point within 28.5 us, while the planted swap of vcm_gen's buffer inputs fails
-the startup row. The crossings are in ``doc/crossings.rst``.
+the startup row. The crossings are in ``doc/crossings.rst``. V6's model bench puts the model's cutoff within 0.30 to 0.38% of the
+transistors' at the three corners (``signoff run`` of the working tree that became 833c7e3), and the
+doubled DAC bank fails lowpass_typical at 1.277 MHz.

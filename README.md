@@ -23,43 +23,53 @@ bias_gen --iref--> trim_dac --ib1..ib7--> ladder_core      trim0..trim4 --> trim
 
 ## Results
 
-The table below is spec/table.md of the sign-off run made by `.ci/run` on a clean clone of commit
-dba679c (`signoff run signoff/channel_filter.toml`). A second clean-clone run of 2d666ae, whose only
-change to the design is a tidier floor-plan table that draws the same geometry, gave the same table. Every row of the filter ran on the ladder core as
-drawn and extracted by signoff (capacitance only), with bias_gen, trim_dac and vcm_gen as schematics.
-signoff labels a row "on the schematic" while any block of the run is still schematic, which here means
-those three. The cell_gain row simulates the transconductors' own schematics, biased through the real
-bias chain. The run ended SIGNOFF OPEN: cell_gain misses at one of its 24 conditions (95.7 against
-100 at fast silicon, 85 C, 1.08 V and code 31) and the model row has no model yet. Both stand on the
-pending list, `signoff/pending`, with the parts not built yet. The planted start-up fault (vcm_gen's
-buffer inputs swapped, `tests/faults/`) failed the startup row, as it must. The same run of
-`signoff/ladder_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout
-fault caught by LVS, and the extracted core alone at 0.941 to 1.004 MHz over the three corners (row
-core_lowpass).
+The table below is spec/table.md of `signoff run signoff/channel_filter.toml` in the working tree
+that became commit 833c7e3, with the margin to each limit added by `geoladder/results.py`. It is not
+from a clean clone: the clean-clone `.ci/run` of 833c7e3 ran with `make records` beside it, and the
+out-of-memory killer stopped three of its dac runs (each AC plot of the extracted core then held every
+node, 3.7 GB a run), so that run ended SIGNOFF FAIL on trim_step, trim_step_mismatch and the two range
+rows while every other row matched this table. Commit 7fb485e makes the dac deck save only the outputs
+(205 MB at most in `signoff sim ... dac --corner typical`, same figures). Every row of the filter ran
+on the ladder core as drawn and extracted by signoff (capacitance only), with bias_gen, trim_dac and
+vcm_gen as schematics, which is why signoff labels every status "on the schematic". The cell_gain
+row simulates the transconductors' own schematics. The run ended SIGNOFF OPEN: cell_gain misses at
+one of its 24 conditions (95.7 against 100 at fast silicon, 85 C, 1.08 V and code 31) and stands on
+the pending list with three recorded attempts. Both planted circuit faults (vcm_gen's buffer inputs
+swapped, and the DAC's most significant bank doubled, `tests/faults/`) failed their rows. `make
+signoff` stops at the first configuration that fails, so the clean-clone run of 833c7e3 did not reach
+`signoff/ladder_core.toml`, whose layout and configuration have not changed since its clean-clone run
+of 2d666ae ended SIGNOFF PASS (zero DRC errors, an LVS match, the planted layout fault caught by LVS,
+and the extracted core alone at 0.941 to 1.004 MHz over the three corners, row core_lowpass).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Cutoff (-3 dB) at trim code 16, typical corner | at least 0.9, at most 1.1 | 0.98021 | MHz | typical code=16 | 0.98021 | 0.98021 | met on the schematic |
-| Cutoff (-3 dB) at trim code 16, untrimmed, every corner | at least 0.7, at most 1.4 | 0.80685 | MHz | slow_cold code=16 | 0.80685 | 1.1752 | met on the schematic |
-| Cutoff error from 1.0 MHz after trim at 27 C | at most 3 | 0.59808 | % | fast_hot temp=27 vdd=1.2 | 0.13053 | 0.59808 | met on the schematic |
-| Cutoff error from 1.0 MHz with the 27 C code held over supply and temperature | at most 10 | 3.0862 | % | fast_hot temp=-20 vdd=1.08 | 0.22613 | 3.0862 | met on the schematic |
-| Passband ripple at the trimmed code | at most 1 | 0.59827 | dB | fast_hot temp=85 vdd=1.32 | 0.5384 | 0.59827 | met on the schematic |
-| Passband ripple at the trimmed code, mismatch samples | at most 1 | 0.60137 | dB | typical sample 2 | 0.55548 | 0.60137 | met on the schematic |
-| Attenuation at 3 MHz relative to DC at the trimmed code | at least 26 | 34.304 | dB | slow_cold temp=-20 vdd=1.32 | 34.304 | 35.593 | met on the schematic |
-| Integrated input-referred noise, 1 kHz to 1 MHz, at 85 C | at most 150 | 119.6 | uVrms | slow_cold temp=85 | 103.52 | 119.6 | met on the schematic |
-| Integrated input-referred noise, stretch goal | at most 100 | 119.6 | uVrms | slow_cold temp=85 | 103.52 | 119.6 | missed on the schematic (stretch) |
-| THD at 200 mVppd and 200 kHz | at most -40 | -50.692 | dBc | slow_cold | -51.572 | -50.692 | met on the schematic |
-| THD at 200 mVppd and 200 kHz, mismatch samples | at most -40 | -51.596 | dBc | typical sample 3 | -52.309 | -51.596 | met on the schematic |
-| Common-mode feedback phase margin, worst ladder node | at least 55 | 65.485 | deg | fast_hot code=31 | 65.485 | 88.646 | met on the schematic |
-| Time from the supply ramp's end until bias and output common mode settle | at most 50 | 28.506 | us | slow_cold code=0 | 0 | 28.506 | met on the schematic |
-| Supply power at the highest trim code, typical corner | at most 1 | 0.73103 | mW | typical code=31 | 0.73103 | 0.73103 | met on the schematic |
-| Largest cutoff step between adjacent trim codes | at most 2.5 | 2.4107 | % | slow_cold | 2.1344 | 2.4107 | met on the schematic |
-| Largest cutoff step between adjacent trim codes, mismatch samples | at most 2.5 | 2.298 | % | typical sample 5 | 2.2079 | 2.298 | met on the schematic |
-| Cutoff at code 0 over the cutoff at code 16, typical corner | at most 0.75 | 0.73293 |  | typical | 0.73293 | 0.73293 | met on the schematic |
-| Cutoff at code 31 over the cutoff at code 16, typical corner | at least 1.25 | 1.2875 |  | typical | 1.2875 | 1.2875 | met on the schematic |
-| Verilog-A model cutoff against the transistors' cutoff | at most 3 |  | % |  |  |  | not measured |
-| THD at 200 mVppd and 200 kHz, fast part trimmed at 27 C and used at -20 C | at most -40 | -43.616 | dBc | fast_hot temp=-20 | -43.616 | -43.616 | met on the schematic |
-| Differential gain (Gm over output conductance) of the loop transconductor gm_cell, on its schematic, with CMFB closed and next-stage load | at least 100 | 95.669 |  | fast_hot code=31 temp=85 vdd=1.08 | 95.669 | 292.07 | missed on the schematic |
+<!-- results start -->
+
+<!-- Generated by geoladder/results.py from the spec/table.md of the signoff run of the working tree that became commit 833c7e3 (not a clean clone); do not edit. -->
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
+|---|---|---|---|---|---|---|---|---|
+| Cutoff (-3 dB) at trim code 16, typical corner | at least 0.9, at most 1.1 | 0.9802 | MHz | typical code=16 | 0.9802 | 0.9802 | 0.08021 | met on the schematic |
+| Cutoff (-3 dB) at trim code 16, untrimmed, every corner | at least 0.7, at most 1.4 | 0.8068 | MHz | slow_cold code=16 | 0.8068 | 1.175 | 0.1069 | met on the schematic |
+| Cutoff error from 1.0 MHz after trim at 27 C | at most 3 | 0.5981 | % | fast_hot temp=27 vdd=1.2 | 0.1305 | 0.5981 | 2.402 | met on the schematic |
+| Cutoff error from 1.0 MHz with the 27 C code held over supply and temperature | at most 10 | 3.086 | % | fast_hot temp=-20 vdd=1.08 | 0.2261 | 3.086 | 6.914 | met on the schematic |
+| Passband ripple at the trimmed code | at most 1 | 0.5983 | dB | fast_hot temp=85 vdd=1.32 | 0.5384 | 0.5983 | 0.4017 | met on the schematic |
+| Passband ripple at the trimmed code, mismatch samples | at most 1 | 0.6014 | dB | typical sample 2 | 0.5555 | 0.6014 | 0.3986 | met on the schematic |
+| Attenuation at 3 MHz relative to DC at the trimmed code | at least 26 | 34.3 | dB | slow_cold temp=-20 vdd=1.32 | 34.3 | 35.59 | 8.304 | met on the schematic |
+| Integrated input-referred noise, 1 kHz to 1 MHz, at 85 C | at most 150 | 119.6 | uVrms | slow_cold temp=85 | 103.5 | 119.6 | 30.4 | met on the schematic |
+| Integrated input-referred noise, stretch goal | at most 100 | 119.6 | uVrms | slow_cold temp=85 | 103.5 | 119.6 | -19.6 | missed on the schematic (stretch) |
+| THD at 200 mVppd and 200 kHz | at most -40 | -50.69 | dBc | slow_cold | -51.57 | -50.69 | 10.69 | met on the schematic |
+| THD at 200 mVppd and 200 kHz, mismatch samples | at most -40 | -51.6 | dBc | typical sample 3 | -52.31 | -51.6 | 11.6 | met on the schematic |
+| Common-mode feedback phase margin, worst ladder node | at least 55 | 65.48 | deg | fast_hot code=31 | 65.48 | 88.65 | 10.48 | met on the schematic |
+| Time from the supply ramp's end until bias and output common mode settle | at most 50 | 28.51 | us | slow_cold code=0 | 0 | 28.51 | 21.49 | met on the schematic |
+| Supply power at the highest trim code, typical corner | at most 1 | 0.731 | mW | typical code=31 | 0.731 | 0.731 | 0.269 | met on the schematic |
+| Largest cutoff step between adjacent trim codes | at most 2.5 | 2.411 | % | slow_cold | 2.134 | 2.411 | 0.0893 | met on the schematic |
+| Largest cutoff step between adjacent trim codes, mismatch samples | at most 2.5 | 2.298 | % | typical sample 5 | 2.208 | 2.298 | 0.202 | met on the schematic |
+| Cutoff at code 0 over the cutoff at code 16, typical corner | at most 0.75 | 0.7329 |  | typical | 0.7329 | 0.7329 | 0.01707 | met on the schematic |
+| Cutoff at code 31 over the cutoff at code 16, typical corner | at least 1.25 | 1.288 |  | typical | 1.288 | 1.288 | 0.0375 | met on the schematic |
+| Verilog-A model cutoff against the transistors' cutoff | at most 3 | 0.3833 | % | slow_cold | 0.3011 | 0.3833 | 2.617 | met on the schematic |
+| THD at 200 mVppd and 200 kHz, fast part trimmed at 27 C and used at -20 C | at most -40 | -43.62 | dBc | fast_hot temp=-20 | -43.62 | -43.62 | 3.616 | met on the schematic |
+| Differential gain (Gm over output conductance) of the loop transconductor gm_cell, on its schematic, with CMFB closed and next-stage load | at least 100 | 95.67 |  | fast_hot code=31 temp=85 vdd=1.08 | 95.67 | 292.1 | -4.331 | missed on the schematic |
+
+<!-- results end -->
 
 ## Layout
 
@@ -93,8 +103,8 @@ tables written for each cell and device sizes read from the netlists) and `layou
 
 ## Getting started
 
-The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy,
-scipy, pytest, matplotlib and the klayout module, and `signoff`, the project's sign-off command, which
+The project needs ngspice, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
+numpy, scipy, pytest, matplotlib, pillow and the klayout module, and `signoff`, the project's sign-off command, which
 is installed on the machine and is not part of this repository (it runs the kit's DRC, Magic and
 Netgen for the layout). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, `signoff/pending`.
@@ -112,15 +122,38 @@ measures LU.b and the wide-metal spacing on it with our own script (`layout/rule
 then `signoff run` on each configuration in `signoff/` (the whole filter in
 `signoff/channel_filter.toml`, the drawn core in `signoff/ladder_core.toml`), and prints the pending
 list. The clean-clone run of 2d666ae, alone on the machine, took 19.2 minutes of wall time and 119
-CPU-minutes (`time make test`: real 19m14s, user 118m30s) on 8 cores, just inside the 120 CPU-minutes
-that a 2-core machine can afford within CI's 120 minutes (the run of dba679c, with `make crossings`
-beside it, took 126 CPU-minutes). Most of it is the
+CPU-minutes (`time make test`: real 19m14s, user 118m30s) on 8 cores. The clean-clone run of 833c7e3,
+which adds the model bench (about 27 s of CPU a corner) and the DAC fault (one ac run), took 27.2
+minutes and 135 CPU-minutes (real 27m10s, user 134m48s), but with `make records` running on three
+cores beside it, which slows every run, and it stopped before `signoff/ladder_core.toml`, so its time
+is not a measure of CI alone. CI alone is expected near 121 CPU-minutes, at the 120 CPU-minutes that a
+2-core machine can afford within CI's 120 minutes; that was not measured in this version. Most of it is the
 dac sweep (32 AC runs at each of 11 corners and samples) and the trim, THD and start-up runs on the
 extracted core, whose operating point takes about 3 s against 0.3 s on the schematic.
 
-Longer runs stay out of CI. `make crossings` runs each block's shortest bench at the crossings of
-the specification's ranges and writes `doc/crossings.rst`, and `make snapshot` redraws the layout
-picture.
+Longer runs stay out of CI. `make records` writes `doc/records.rst` and its plots: THD against
+amplitude and frequency, noise against the code, cutoff and ripple of every code over temperature and
+supply at each corner, 100 mismatch samples of the trimmed filter at slow_cold, 85 C and 1.08 V, and
+the behavioural model beside each of them. `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges and writes `doc/crossings.rst`, `make response` draws the
+datasheet's response over corners and codes, and `make snapshot` redraws the layout picture.
+
+## Behavioural model
+
+`model/transconductor.va` is a Verilog-A transconductor for OpenVAF: Gm with one pole of lag, a cubic
+term for HD3, differential output conductance, input and output capacitance, a common-mode
+conductance in place of the cell's CMFB, and white and flicker output noise. The sign-off's model
+bench (`geoladder/model.py`) compiles it in its run folder, fits gm_cell and gm_input on their
+schematics at the corner and at codes 0, 16 and 31, biased through the real bias_gen, trim_dac and
+vcm_gen, takes the node capacitances from the extracted core, and compares the ladder of models with
+the transistors' cutoff (row model_agreement, at most 3%). In the run of the table below the model lies within 0.30 to 0.38% of the transistors at the three
+corners, and `doc/records.rst` compares it over all 32 codes, THD and noise.
+
+The planted fault `tests/faults/dac_msb_double.patch` draws the DAC's most significant bank with 32
+units instead of 16. It moves the model's cutoff at code 16 from 0.977 to 1.274 MHz at the typical
+corner (`signoff sim signoff/channel_filter.toml model --corner typical` on a patched copy of
+833c7e3's tree, outside CI), and its [[fault]] fails the row lowpass_typical (1.277 MHz on the
+transistors).
 
 ## Layout of the repository
 
@@ -129,9 +162,10 @@ picture.
 | cells/ | one hand-written SPICE subcircuit a block, and `cap_arrays.py`, which types out the capacitor arrays |
 | layout/ | the drawing script of the ladder core with its transconductor and capacitor-array parts, the LU.b and wide-metal rule script, and the picture script |
 | benches/ | the sign-off's ngspice decks, and hand benches of single blocks in `benches/blocks/` |
-| geoladder/ | the production trim procedure, the measurements, and the command benches that run them on the transistors |
+| geoladder/ | the production trim procedure, the measurements, the command benches that run them on the transistors, the model bench, the long records and the datasheet's table |
+| model/ | the Verilog-A transconductor |
 | signoff/ | the sign-off configurations, the locked limits (copied unchanged) and the pending list |
 | tests/ | pytest tests, with inputs written by the project in `tests/cases/` and the planted faults in `tests/faults/` |
-| doc/ | datasheet, design review, design notes and the crossings record |
+| doc/ | datasheet, design review, design notes, the long records and the crossings record |
 
 There is no digital logic in the filter. The trim code is held on pins by the receiver's register.
