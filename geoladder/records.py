@@ -787,7 +787,7 @@ def plot_model(results, path):
 # Report sections
 
 def failures(results):
-    rows = [[result.task.label, result.error] for result in results if result.error]
+    rows = [[result.task.label, f"``{result.error}``"] for result in results if result.error]
     if not rows:
         return ""
     return ("These runs failed and are counted as misses:\n\n" + list_table(["Run", "Error"], rows) + "\n")

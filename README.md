@@ -152,7 +152,7 @@ corners, and `doc/records.rst` compares it over all 32 codes, THD and noise.
 The planted fault `tests/faults/dac_msb_double.patch` draws the DAC's most significant bank with 32
 units instead of 16. It moves the model's cutoff at code 16 from 0.977 to 1.274 MHz at the typical
 corner (`signoff sim signoff/channel_filter.toml model --corner typical` on a patched copy of
-833c7e3's tree, outside CI), and its [[fault]] fails the row lowpass_typical (1.277 MHz on the
+the working tree that became 833c7e3, outside CI), and its [[fault]] fails the row lowpass_typical (1.277 MHz on the
 transistors).
 
 ## Layout of the repository
