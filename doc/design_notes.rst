@@ -221,6 +221,16 @@ Hold nodes of the cmfb bench
    holds landed on new, empty nodes and every loop gain came out zero (``db`` of zero). The deck now
    uses the extracted names and runs on the extracted core only.
 
+Sweep decks killed for memory
+   The clean-clone CI run of 833c7e3, with ``make records`` on three cores beside it, ended SIGNOFF
+   FAIL: the out-of-memory killer stopped the dac runs at typical and one mismatch sample (ngspice
+   exit code -9), and one 32-code sweep of the records went the same way. Every AC analysis of the
+   extracted core keeps a plot of all its nodes, so a deck of 32 codes grew to 3.7 GB, and several
+   of them at once filled the machine's 24 GB. The dac deck now saves only v(outp) and v(outn), and
+   the records run the dac deck's own control block instead of a copy. The typical dac run peaks at
+   205 MB (``signoff sim ... dac``, same figures) and a records sweep at 159 MB, and the clean-clone
+   CI run of 7fb485e passed.
+
 Behavioural model
 -----------------
 

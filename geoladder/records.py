@@ -60,25 +60,12 @@ HELD_BAND_PCT = 10.0
 RIPPLE_LIMIT_DB = 1.0
 ATTENUATION_LIMIT_DB = 26.0
 
-SWEEP_ANALYSIS = """save v(outp) v(outn)
-let supply = @vdd[dc]
-let k = 0
-while k < 32
-  let level0 = supply*(floor(k/1)-2*floor(k/2))
-  let level1 = supply*(floor(k/2)-2*floor(k/4))
-  let level2 = supply*(floor(k/4)-2*floor(k/8))
-  let level3 = supply*(floor(k/8)-2*floor(k/16))
-  let level4 = supply*(floor(k/16)-2*floor(k/32))
-  alter vtrim0 dc = $&level0
-  alter vtrim1 dc = $&level1
-  alter vtrim2 dc = $&level2
-  alter vtrim3 dc = $&level3
-  alter vtrim4 dc = $&level4
-  ac dec 40 10k 3meg
-  let gain_db = db(v(outp)-v(outn))
-  wrdata code{$&k}.txt gain_db
-  let k = k + 1
-end"""
+def dac_sweep_analysis(deck=ROOT / "benches/dac.sp"):
+    """The .control body of the sign-off's dac deck, which sweeps every code by alter and writes dac<k>.txt."""
+    found = re.search(r"(?ms)^\.control\n(.*?)^\.endc", Path(deck).read_text())
+    if not found or "wrdata dac" not in found[1]:
+        raise ValueError(f"{deck} has no .control block that writes dac<k>.txt")
+    return found[1]
 
 # Mismatch
 MISMATCH_CORNER = "slow_cold"
@@ -211,10 +198,10 @@ def noise_reading(folder, name, log):
 # Cutoff sweeps
 
 def sweep_reading(folder):
-    """Cutoff and ripple of each code from the code0.txt .. code31.txt files of one sweep deck."""
+    """Cutoff and ripple of each code from the dac0.txt .. dac31.txt files of one sweep deck."""
     cutoffs, ripples = [], []
     for code in range(CODES):
-        path = Path(folder) / f"code{code}.txt"
+        path = Path(folder) / f"dac{code}.txt"
         freq, (gain,) = measure.read_wrdata(path, 1)
         try:
             cutoff = measure.cutoff_hz(freq, gain)
@@ -425,10 +412,10 @@ def run_noise(task):
 
 
 def run_sweep(task):
-    clear(task.folder, "code*.txt")
+    clear(task.folder, "dac*.txt")
     settings = task.settings
     conditions = extracted(settings["corner"], task.folder, temp=settings["temp"], vdd=settings["vdd"])
-    spice.run(filterbench.deck(conditions, 0, SWEEP_ANALYSIS, options=".option klu"), task.folder, "sweep")
+    spice.run(filterbench.deck(conditions, 0, dac_sweep_analysis(), options=".option klu"), task.folder, "sweep")
     return sweep_reading(task.folder)
 
 
@@ -787,7 +774,8 @@ def plot_model(results, path):
 # Report sections
 
 def failures(results):
-    rows = [[result.task.label, f"``{result.error}``"] for result in results if result.error]
+    # Errors name run folders under the repository, which the report gives relative to it.
+    rows = [[result.task.label, f"``{result.error.replace(f'{ROOT}/', '')}``"] for result in results if result.error]
     if not rows:
         return ""
     return ("These runs failed and are counted as misses:\n\n" + list_table(["Run", "Error"], rows) + "\n")
@@ -902,7 +890,7 @@ def cutoff_section(results, plots):
     sweeps = {result.task.key: result.figures for result in results if result.task.kind == "sweep" and result.figures}
     lines = [
         "Cutoff and ripple over temperature and supply", "---------------------------------------------", "",
-        f"One deck a condition sweeps all {CODES} codes by alter, as benches/dac.sp does, from 10 kHz to 3 MHz at "
+        f"One deck a condition runs the control block of benches/dac.sp, which sweeps all {CODES} codes by alter from 10 kHz to 3 MHz at "
         f"40 points a decade, with KLU (AC only). The netlist is {NETLIST}, without mismatch. Each corner's models "
         f"run at every pair of {joined([f'{temp:g}' for temp in SWEEP_TEMPS])} C and "
         f"{joined([f'{vdd:g}' for vdd in SWEEP_SUPPLIES])} V. The held code is the code nearest 1.0 MHz in the "

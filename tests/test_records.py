@@ -139,7 +139,7 @@ def cutoff_law(code):
 def write_sweep(folder, cases, law=cutoff_law):
     freq = cases.sweep(10e3, 3e6, 40)
     for code in range(32):
-        write_columns(folder / f"code{code}.txt", freq, cases.gain_db(freq, law(code)))
+        write_columns(folder / f"dac{code}.txt", freq, cases.gain_db(freq, law(code)))
 
 
 def test_sweep_reading_known_cutoffs(tmp_path, cases):
@@ -151,12 +151,12 @@ def test_sweep_reading_known_cutoffs(tmp_path, cases):
 
 def test_sweep_reading_rejects_a_missing_or_garbled_code(tmp_path, cases):
     write_sweep(tmp_path, cases)
-    (tmp_path / "code17.txt").unlink()
-    with pytest.raises(MeasurementError, match="code17.txt: no such file"):
+    (tmp_path / "dac17.txt").unlink()
+    with pytest.raises(MeasurementError, match="dac17.txt: no such file"):
         records.sweep_reading(tmp_path)
     freq = cases.sweep(10e3, 3e6, 40)
-    write_columns(tmp_path / "code17.txt", freq, np.full(freq.size, -6.0))
-    with pytest.raises(MeasurementError, match="code17.txt: the gain never falls"):
+    write_columns(tmp_path / "dac17.txt", freq, np.full(freq.size, -6.0))
+    with pytest.raises(MeasurementError, match="dac17.txt: the gain never falls"):
         records.sweep_reading(tmp_path)
 
 
@@ -395,3 +395,17 @@ def test_model_errors_refuse_bad_sweeps(model):
         records.model_errors(model, np.full(CODES, 1e6))
     with pytest.raises(MeasurementError):
         records.model_errors(np.full(CODES, 1e6), model)
+
+
+def test_dac_sweep_analysis_is_the_dac_decks_own(tmp_path):
+    analysis = records.dac_sweep_analysis()
+    assert "save v(outp) v(outn)" in analysis and "wrdata dac{$&k}.txt" in analysis
+    (tmp_path / "plain.sp").write_text("* no control\n.end\n")
+    with pytest.raises(ValueError):
+        records.dac_sweep_analysis(tmp_path / "plain.sp")
+
+
+def test_failures_give_run_folders_relative_to_the_repository():
+    task = Task("cutoff", "sweep", ("typical", -20, 1.2), Path("build/records/cutoff/x"))
+    text = records.failures([Result(task, error=f"{records.ROOT}/build/records/cutoff/x/sweep.sp: ngspice failed")])
+    assert "``build/records/cutoff/x/sweep.sp: ngspice failed``" in text and str(records.ROOT) not in text
