@@ -119,7 +119,11 @@ then `signoff run` on each configuration in `signoff/` (the whole filter in
 list. The clean-clone run of 7fb485e (the code of this version, with the model bench and both
 circuit faults), alone on the machine with an empty HOME, took 19.0 minutes of wall time and 110
 CPU-minutes (`time make test`: real 18m57s, user 110m0s) on 8 cores, inside the 120 CPU-minutes that
-a 2-core machine can afford within CI's 120 minutes. It ended SIGNOFF OPEN for channel_filter (19 of
+a 2-core machine can afford within CI's 120 minutes. The clean-clone run of fdfb6fd (the same benches;
+it changes only the records script and docs), with nothing else of ours running, took 25.9 minutes and
+158 CPU-minutes (real 25m53s, user 157m57s) and gave the same table, so the CPU time of one run varies
+by up to half with the machine's state. At 158 CPU-minutes a 2-core machine would need about 80
+minutes, still inside CI's 120, but above the 120 CPU-minutes aimed at. It ended SIGNOFF OPEN for channel_filter (19 of
 20 rows, cell_gain pending, both faults caught, the same figures as the table above) and SIGNOFF PASS
 for ladder_core. An earlier clean-clone run of 833c7e3 with `make records` beside it lost three dac
 runs to the out-of-memory killer, which 7fb485e mends by saving only the outputs in the dac deck. Most of it is the
