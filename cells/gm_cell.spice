@@ -53,8 +53,8 @@ XRB6 b5 b6 vss rppd w=1u l=0.5u
 XRB7 b6 tail vss rppd w=1u l=0.5u
 
 * cascodes
-XC1 outn ncas d1 vss sg13_lv_nmos w=64u l=1u ng=8
-XC2 outp ncas d2 vss sg13_lv_nmos w=64u l=1u ng=8
+XC1 outn ncas d1 vss sg13_lv_nmos w=96u l=1u ng=12
+XC2 outp ncas d2 vss sg13_lv_nmos w=96u l=1u ng=12
 
 * loads and control devices
 * The loads are long and wide because their gds sets the cell gain at 85 C, code 31 and 1.08 V.

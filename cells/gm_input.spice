@@ -1,4 +1,4 @@
-* gm_input: input transconductor, a wide long pair with about three times the degeneration of gm_cell
+* gm_input: input transconductor, 1.24 times the loop cells' Gm with about three times their T
 * ibias takes the trim current into a w=16u l=2u diode, the unit of every tail. vcm drives gates only.
 * There is no cascode: inputs and outputs both sit at vcm, so on fast silicon the pair's V_GS cannot
 * hold a pair and a cascode in saturation. Node 1 is terminated, which makes the lower gain harmless.
@@ -17,10 +17,12 @@ XT7 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 XT8 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 XT9 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 XT10 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
-XT11 tail ibias vss vss sg13_lv_nmos w=8u l=2u ng=1  $ half unit, the units run low at the tail V_DS
+XT11 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
+XT12 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
+XT13 tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 
 * load reference
-* One tail unit through three pair fingers and 5.25 times Rdeg, so XR0 sits at the tail V_DS.
+* One tail unit through three pair fingers and 6.5 times Rdeg, so XR0 sits at the tail V_DS.
 XR0 r0 ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 XRQ q0 r0 vss rppd w=1u l=84u
 XQ x vcm q0 vss sg13_lv_nmos w=24u l=8u ng=3
@@ -30,12 +32,14 @@ XSL nload ibias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * input pair
 * Wide and long for a low V_GS at slow process and code 31, with more degeneration to keep HD3.
-XM1 outn inp s1 vss sg13_lv_nmos w=128u l=8u ng=16
-XM2 outp inn s2 vss sg13_lv_nmos w=128u l=8u ng=16
+* 13 tail units give 1.24 times the loop cells' Gm at their density, so the passband gain rises
+* 1.9 dB and every later cell's noise is referred through it.
+XM1 outn inp s1 vss sg13_lv_nmos w=160u l=8u ng=20
+XM2 outp inn s2 vss sg13_lv_nmos w=160u l=8u ng=20
 
 * degeneration, rsil for the TC of the rppd heads
 XRA1 s1 a1 vss rsil w=1u l=10u
-XRA2 a1 a2 vss rsil w=1u l=22u
+XRA2 a1 a2 vss rsil w=1u l=16u
 XRA3 a2 a3 vss rppd w=1u l=0.5u
 XRA4 a3 a4 vss rppd w=1u l=0.5u
 XRA5 a4 a5 vss rppd w=1u l=0.5u
@@ -51,13 +55,9 @@ XRA14 a13 a14 vss rppd w=1u l=0.5u
 XRA15 a14 a15 vss rppd w=1u l=0.5u
 XRA16 a15 a16 vss rppd w=1u l=0.5u
 XRA17 a16 a17 vss rppd w=1u l=0.5u
-XRA18 a17 a18 vss rppd w=1u l=0.5u
-XRA19 a18 a19 vss rppd w=1u l=0.5u
-XRA20 a19 a20 vss rppd w=1u l=0.5u
-XRA21 a20 a21 vss rppd w=1u l=0.5u
-XRA22 a21 tail vss rppd w=1u l=0.5u
+XRA18 a17 tail vss rppd w=1u l=0.5u
 XRB1 s2 b1 vss rsil w=1u l=10u
-XRB2 b1 b2 vss rsil w=1u l=22u
+XRB2 b1 b2 vss rsil w=1u l=16u
 XRB3 b2 b3 vss rppd w=1u l=0.5u
 XRB4 b3 b4 vss rppd w=1u l=0.5u
 XRB5 b4 b5 vss rppd w=1u l=0.5u
@@ -73,17 +73,13 @@ XRB14 b13 b14 vss rppd w=1u l=0.5u
 XRB15 b14 b15 vss rppd w=1u l=0.5u
 XRB16 b15 b16 vss rppd w=1u l=0.5u
 XRB17 b16 b17 vss rppd w=1u l=0.5u
-XRB18 b17 b18 vss rppd w=1u l=0.5u
-XRB19 b18 b19 vss rppd w=1u l=0.5u
-XRB20 b19 b20 vss rppd w=1u l=0.5u
-XRB21 b20 b21 vss rppd w=1u l=0.5u
-XRB22 b21 tail vss rppd w=1u l=0.5u
+XRB18 b17 tail vss rppd w=1u l=0.5u
 
 * loads and control devices
-XL1 outp nload vdd vdd sg13_lv_pmos w=84u l=8u ng=12
-XL2 outn nload vdd vdd sg13_lv_pmos w=84u l=8u ng=12
-XK1 outp ctrlg vdd vdd sg13_lv_pmos w=32u l=4u ng=4
-XK2 outn ctrlg vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+XL1 outp nload vdd vdd sg13_lv_pmos w=105u l=8u ng=15
+XL2 outn nload vdd vdd sg13_lv_pmos w=105u l=8u ng=15
+XK1 outp ctrlg vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XK2 outn ctrlg vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * common-mode sense
 XS1 outp sense vss rhigh w=0.5u l=1200u

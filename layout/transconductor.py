@@ -782,11 +782,11 @@ GM_CELL = {
 GM_INPUT = {
     "rows": [
         {"kind": "nmos", "gate": "top", "up": ["ibias", "tail", "r0", "XA.tail", "nload"],
-         "items": ["D", "XR0", "XT1", "XT2", "XT3", "XT4", "XT5", "XMB", "XT6", "XT7", "XT8",
-                   "XT9", "XT10", "XA.XM1", "XT11", "D", "gap1", "XSL"]},
+         "items": ["D", "XR0", "XT1", "XT2", "XT3", "XT4", "XT5", "XT6", "XMB", "XT7", "XT8", "XT9",
+                   "XT10", "XT11", "XA.XM1", "XT12", "XT13", "D", "gap1", "XSL"]},
         {"kind": "res", "up": ["s1", "s2", "q0"],
-         "items": [("XRQ", {"longest": 22}), "XRA3:XRA22", "XRA2", "XRA1", "XRB1", "XRB2",
-                   "XRB3:XRB22", ("XRL", {"segments": 3, "rotate": True})]},
+         "items": [("XRQ", {"longest": 22}), "XRA3:XRA18", "XRA2", "XRA1", "XRB1", "XRB2",
+                   "XRB3:XRB18", ("XRL", {"segments": 3, "rotate": True})]},
         {"kind": "nmos", "gate": "top",
          "up": ["inp", "inn", "outp", "outn", "XA.nsense", "ctrl", "sense", "vcm", "x"],
          "items": ["D", "XM1", "XM2", "XM2", "XM1", "D", "gap1", "D", "XA.XM3", "XA.XM4", "D",
@@ -796,9 +796,9 @@ GM_INPUT = {
         {"kind": "res", "up": ["ctrlg"],
          "items": [("XS1|XS2", {"segments": 6}), ("XF1+XF2", {"at": (4.0, 0.0)}), "XRB"]},
         {"kind": "pmos", "gate": "bottom", "up": ["vdd"],
-         "items": ["D", "XL1", "XL2", "XL1", "XL2", "D", "gap1", "D", "XK1", "XK2", "XK2", "XK1", "D"]},
+         "items": ["D", "XL1", "XL2", "XL1", "D", "gap1", "D", "XK1", "XK2", "XK2", "XK1", "D"]},
         {"kind": "pmos", "gate": "top", "up": ["outp", "outn", "nload", "x", "XA.nsense", "ctrl"],
-         "items": ["D", "XL2", "XL1", "XL2", "XL1", "D", "gap1", "D", "XP0", "D", "gap1",
+         "items": ["D", "XL2", "XL1", "XL2", "D", "gap1", "D", "XP0", "D", "gap1",
                    "D", "XA.XM5", "XA.XM6", "XA.XM6", "XA.XM5", "D"]},
     ],
     "channels": [
