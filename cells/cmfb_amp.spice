@@ -14,7 +14,7 @@ XM3 nsense sense tail vss sg13_lv_nmos w=2u l=2u ng=1
 XM4 ctrl vcm tail vss sg13_lv_nmos w=2u l=2u ng=1
 
 * diode loads
-* XM6 is half of a control device, so ctrl sits at the control devices' gate voltage.
+* XM6 is half of a loop cell's control device, so ctrl sits at the control devices' gate voltage.
 XM5 nsense nsense vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XM6 ctrl ctrl vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 

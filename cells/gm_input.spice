@@ -1,4 +1,4 @@
-* gm_input: input transconductor, 1.24 times the loop cells' Gm with about three times their T
+* gm_input: input transconductor, a wide long pair with about three times the loop cells' T
 * ibias takes the trim current into a w=16u l=2u diode, the unit of every tail. vcm drives gates only.
 * There is no cascode: inputs and outputs both sit at vcm, so on fast silicon the pair's V_GS cannot
 * hold a pair and a cascode in saturation. Node 1 is terminated, which makes the lower gain harmless.
@@ -32,8 +32,8 @@ XSL nload ibias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * input pair
 * Wide and long for a low V_GS at slow process and code 31, with more degeneration to keep HD3.
-* 13 tail units give 1.24 times the loop cells' Gm at their density, so the passband gain rises
-* 1.9 dB and every later cell's noise is referred through it.
+* 13 tail units, 1.24 times the first cut's 10.5 at its density, raise the passband gain so that
+* every later cell's noise is referred through more gain.
 XM1 outn inp s1 vss sg13_lv_nmos w=160u l=8u ng=20
 XM2 outp inn s2 vss sg13_lv_nmos w=160u l=8u ng=20
 

@@ -42,10 +42,21 @@ def trim_figures(conditions):
     }
 
 
+def noise_summary(ngspice_total, density_total):
+    """The noise row's figure is the larger of ngspice's inoise_total and the density integral, in uVrms."""
+    if not (ngspice_total > 0 and density_total > 0):
+        raise measure.MeasurementError(f"noise totals of {ngspice_total:g} and {density_total:g} V rms are not both positive")
+    return {
+        "input_noise_uvrms": max(ngspice_total, density_total) * 1e6,
+        "ngspice_total_uvrms": ngspice_total * 1e6,
+        "density_integral_uvrms": density_total * 1e6,
+        "integral_gap_pct": abs(ngspice_total - density_total) / min(ngspice_total, density_total) * 100,
+    }
+
+
 def noise_figures(conditions):
     record = trim(conditions)
-    total = filterbench.noise_total(conditions, record.code, "noise")
-    return {"code": record.code, "input_noise_uvrms": total * 1e6}
+    return {"code": record.code, **noise_summary(*filterbench.noise_total(conditions, record.code, "noise"))}
 
 
 def thd_figures(conditions):

@@ -1,4 +1,4 @@
-"""Figures of the trim DAC sweep and of the start-up transients, from the files the benches write."""
+"""Figures of the trim DAC sweep and of the start-up and latch-release transients, from the files the benches write."""
 
 import argparse
 import os
@@ -97,17 +97,17 @@ def leaves_window(time, signal, after, low, high):
     return float(time[outside[-1] + 1] - after)
 
 
-def startup_figures(folder, vdd):
-    """settle_us for each ramp file, and the supply power of the last one after it has settled.
+def startup_figures(folder, vdd, pattern="startup_*.txt"):
+    """settle_us for each record file, and the supply power of the last one after it has settled.
 
     A record settles once vcm, the three nodes' common mode and the supply current stay still and inside
     the windows of the intended operating point. One that ends outside a window never settled, and
     counts as the whole record after the ramp.
     """
     found = {"settle_us": [], "settled": []}
-    files = sorted(Path(folder).glob("startup_*.txt"))
+    files = sorted(Path(folder).glob(pattern))
     if not files:
-        raise MeasurementError(f"{folder} holds no startup_*.txt record")
+        raise MeasurementError(f"{folder} holds no {pattern} record")
     for path in files:
         time, (vcm, error1, error2, error3, supply, ramp_end, code) = read_wrdata(path, 7)
         after = float(ramp_end[0])
@@ -132,7 +132,7 @@ def startup_figures(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the dac and startup benches.")
-    parser.add_argument("what", choices=["dac", "startup"])
+    parser.add_argument("what", choices=["dac", "startup", "latch"])
     parser.add_argument("folder")
     args = parser.parse_args(argv)
     try:
@@ -142,7 +142,9 @@ def main(argv=None):
             vdd = os.environ.get("SIGNOFF_VDD")
             if vdd is None:
                 raise MeasurementError("SIGNOFF_VDD is not set, so the supply power can't be computed")
-            found = startup_figures(args.folder, float(vdd))
+            found = startup_figures(args.folder, float(vdd), f"{args.what}_*.txt")
+            if args.what == "latch":
+                del found["power_mw"]
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,17 +1,21 @@
 """The whole-filter testbench: source, load and trim pins around channel_filter, run in ngspice."""
 
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
 from . import spice
-from .measure import MeasurementError, print_figures, read_wrdata
+from .measure import MeasurementError, noise_rms, print_figures, read_wrdata
 from .trim import bits
 
 ROOT = spice.ROOT
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
+# ngspice's inoise_total reads 3.4% above the density integral at 20 points a decade on a trimmed
+# response and 13% at code 0. At 200 the two agree within about 1% at any code.
+NOISE_POINTS_PER_DECADE = 200
 
 
 class Conditions:
@@ -96,16 +100,20 @@ def ac_response(conditions, code, name, start=1e3, stop=10e6):
     return freq, gain
 
 
-def noise_total(conditions, code, name, start=1e3, stop=1e6):
-    """Input-referred noise integrated from start to stop, in V rms, and the spectrum file."""
-    analysis = (f"noise v(outp,outn) vsig dec 20 {start:g} {stop:g}\n"
+def noise_total(conditions, code, name, start=1e3, stop=1e6, points=NOISE_POINTS_PER_DECADE):
+    """Input-referred noise from start to stop in V rms, as (ngspice's inoise_total, the integral of the
+    input-referred density)."""
+    analysis = (f"noise v(outp,outn) vsig dec {points} {start:g} {stop:g}\n"
                 f"wrdata {name}_density.txt noise1.inoise_spectrum\n"
                 "print noise2.inoise_total")
     log = spice.run(deck(conditions, code, analysis), conditions.folder, name)
     found = re.findall(r"(?m)^noise2\.inoise_total\s*=\s*(\S+)\s*$", log)
     if len(found) != 1:
         raise spice.SimulationError(f"the noise run printed no single inoise_total; see {conditions.folder / (name + '.log')}")
-    return float(found[0])
+    freq, (density,) = read_wrdata(conditions.folder / f"{name}_density.txt", 1)
+    if not (math.isclose(freq[0], start, rel_tol=1e-6) and math.isclose(freq[-1], stop, rel_tol=1e-6)):
+        raise MeasurementError(f"the noise sweep runs from {freq[0]:g} to {freq[-1]:g} Hz, not {start:g} to {stop:g} Hz")
+    return float(found[0]), noise_rms(freq, density)
 
 
 def transient(conditions, code, name, amplitude, frequency, periods):

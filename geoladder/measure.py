@@ -239,6 +239,28 @@ def thd_dbc(time, signal, f0, periods=5, harmonics=9, samples_per_period=128):
     return float(10 * np.log10(distortion / fundamental))
 
 
+# Noise
+
+def noise_rms(freq, density):
+    """RMS noise over the sweep from a density in V/sqrt(Hz), taken as a power law between points.
+
+    The rule is exact for white and 1/f noise at any spacing and is the one ngspice applies between
+    its points. ngspice's own inoise_total refers each step through the gain at the step's upper end,
+    so where the gain falls it reads high by about the gain's fall over one step.
+    """
+    freq, density = _arrays(freq, density, ("freq", "density"))
+    if freq[0] <= 0 or np.any(density <= 0):
+        raise MeasurementError("a noise integral needs positive frequencies and densities")
+    low, high = freq[:-1], freq[1:]
+    power = density ** 2
+    ratio = high / low
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio) + 1
+    flat = np.abs(slope) < 1e-9
+    safe = np.where(flat, 1.0, slope)
+    steps = power[:-1] * low * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
+    return float(math.sqrt(np.sum(steps)))
+
+
 # Command line
 
 def _named(path, function, *args):

@@ -165,3 +165,13 @@ def test_printed_figures_refuse_a_value_that_is_not_finite(capsys):
     assert capsys.readouterr().out.split("\n")[:3] == ["thd_dbc = -45.25", "settle_us = 3.5", "settle_us = 0"]
     assert print_figures({"f3db_mhz": 1.0, "ripple_db": float("nan")}) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_latch_records_are_read_apart_from_start_up_records(tmp_path):
+    startup_record(tmp_path, name="startup_0.txt")
+    startup_record(tmp_path, vcm_final=0.0, name="latch_0.txt")
+    assert startup_figures(tmp_path, 1.2)["settled"] == [1]
+    assert startup_figures(tmp_path, 1.2, "latch_*.txt")["settled"] == [0]
+    (tmp_path / "startup_0.txt").unlink()
+    with pytest.raises(MeasurementError, match="no startup"):
+        startup_figures(tmp_path, 1.2)
