@@ -102,20 +102,57 @@ Cell gain near 100 on fast silicon at code 0
    The same diode gives the pair only -4 to +12 mV at -20 C, where the gain is above 170, because its
    V_GS falls less with temperature than the cascode's.
 
-Cell gain on fast silicon at 85 C, 1.08 V and code 31 (still missed)
-   After the rework gm_cell's gain is 95.7 there, the one condition of the 24 of the cell_gain row
-   below 100 (``signoff sim signoff/channel_filter.toml cell --corner fast_hot --at code=31 --at
-   temp=85 --at vdd=1.08``, schematic). At that operating point the output conductance of 2.1 uS
-   splits into about 0.9 uS from the cascoded NMOS side (the cascode only 11 mV above V_DS,sat),
-   0.61 uS from the load, 0.50 uS from the control device and 0.13 uS from the sense resistors.
-   Three attempts are recorded, each by the cell bench at that condition with the bias chain. Loads of
-   w=480u l=20u gave 99.1. Cascodes at l=2u gave 88.5, since their V_DS,sat rose. Cascodes of w=96u
-   l=1u gave 101.2 there and at least 101.2 at all 24 conditions, but the whole filter on the
-   schematic then found a latched operating point at slow_cold (-20 C, 1.08 V) at six codes of the
-   dac sweep (cutoff 0.18 to 0.42 MHz, step 307%), which the w=64u cascodes do not (largest step
-   2.30%). A latched equilibrium is worse than a gain of 95.7 at a code that a fast part never trims
-   to (it takes code 4 to 10), so the cascodes stay at w=64u and the row stays on the pending list
-   with 95.7 as its best figure.
+Cell gain on fast silicon at 85 C, 1.08 V and code 31 (mended by a fourth attempt)
+   After the headroom rework gm_cell's gain was 95.7 there, the one condition of the 24 of the
+   cell_gain row below 100 (``signoff sim signoff/channel_filter.toml cell --corner fast_hot --at
+   code=31 --at temp=85 --at vdd=1.08``, schematic). At that operating point the output conductance
+   of 2.1 uS split into about 0.9 uS from the cascoded NMOS side (the cascode only 11 mV above
+   V_DS,sat), 0.61 uS from the load, 0.50 uS from the control device and 0.13 uS from the sense
+   resistors. Four attempts are recorded, each by the cell bench at that condition with the bias
+   chain. Loads of w=480u l=20u gave 99.1. Cascodes at l=2u gave 88.5, since their V_DS,sat rose.
+   Cascodes of w=96u l=1u gave 101.2 there and at least 101.2 at all 24 conditions, but the whole
+   filter on the schematic core then found a latched operating point at slow_cold (-20 C, 1.08 V) at
+   six codes of the dac sweep (cutoff 0.18 to 0.42 MHz, step 307%), so they were reverted. The fourth
+   attempt took the w=96u cascodes again, with the input cell of the noise work below and the
+   extracted core. The cell bench gives 101.2 to 313.7 over the 24 conditions (least at fast, 85 C,
+   1.08 V, code 31; 111.9 at typical and 117.1 at slow_cold), and the dac sweep at slow_cold on the
+   extracted core is monotonic with a largest step of 2.39%, so no operating point latched. A new row
+   (latch_release) starts the filter from node 2 held at 0.2 V on both sides, the state met before,
+   and requires it to settle to the intended operating point within 50 us of release at every corner
+   and at codes 0 and 31 (14.2 us at typical), so that a real latch cannot hide behind an operating
+   point that happens to converge. The cascodes' saturation margin fell by a few millivolts (the
+   cell bench's least margin went from -2.0 to -6.3 mV at typical, code 0, 85 C, where the gain is
+   168).
+
+Noise above the stretch row, mended by input gain
+   The first build gave 103.5 to 119.6 uVrms at 85 C against the stretch row's 100 (worst slow_cold,
+   code 27). ngspice's per-device totals at that condition on the extracted core put 58% of the
+   MOS noise power in the PMOS loads, 21% in the CMFB control devices and 21% in the pairs, with
+   flicker at 3.9%, so the noise is white and comes from the current sources. By cell, the two
+   writers of node 2 (G21 and G23) gave 23% each and gm_input 8%. The loads have no headroom to spare
+   for degeneration at code 31, and a smaller control share latched the ladder before, so gm_input
+   was scaled by 13/10.5 at equal current density (pair, degeneration, loads and control devices
+   together). Every later cell's noise is then referred to the input through 1.8 dB more gain. With
+   the row layout of the time, the noise bench gave 94.0 uVrms at slow_cold (82.2 at fast_hot, 87.4 at
+   typical), and the per-device shares stayed the same (loads 58%, control devices 21%, pairs 21%),
+   with gm_input's cell share up to 9.6%. Power at code 31, typical, rises by about 20 uW.
+
+Distortion of the input cell and the loop cells
+   The gain for noise is paid in distortion, because the loop cells see 1.24 times the swing. We
+   split the distortion first on the behavioural model, at the thd_fast_cold condition (fast_hot
+   models at -20 C, code 7), by setting one group's cubic term to zero. Before the change gm_input
+   alone gave -42.8 dBc, the loop cells alone -44.0 dBc and all together -43.9 dBc (-43.6 dBc on
+   transistors), so the two third harmonics add at about 124 degrees and partly cancel. Less
+   distortion in gm_input can win at most 0.3 dB, and the loop cells' share grows as the square of
+   the gain: the model gave -42.7, -42.0 and -41.0 dBc for input cells scaled by 1.15, 1.22 and
+   1.30. With the built cell (1.24) the model gives -41.7 dBc, the loop cells' four gyrator
+   transconductors make most of it (-48.0 dBc with them linear), and the transistors give
+   -40.8 dBc at code 7. On transistors THD moves by about 0.75 dB a code there (-37.8, -39.3, -40.8,
+   -42.3 and -44.4 dBc at codes 3, 5, 7, 9 and 12), because the fast part's pairs sit deep in weak
+   inversion and any code lost to a layout change costs distortion. The loop cells' degeneration
+   cannot grow, since T sets the trim sensitivity and the trim range rows have no room left. We
+   therefore also raised the arrays' unit slightly so that a fast part trims one code higher (see
+   the layout notes).
 
 Load current mismatch after a tail change
    Cutting gm_input's tail from 11.5 to 10.5 units left the fixed loads at the old ratio, so the control
@@ -265,6 +302,15 @@ These are tool traps, kept here because each one first showed up as a wrong figu
 - The 1 ms supply ramp at slow_cold code 31 stopped with 'timestep too small' at about 0.71 V of
   supply, where the output common mode turns over. A largest time step of a thousandth of the ramp
   (1 us) passes it, and the start-up bench now sets one.
+- ngspice's inoise_total and the integral of the written input-referred density disagreed by up
+  to 13% (code 0 at 85 C). For each step between two frequencies, ngspice integrates every device's
+  output noise as a power law between the two points but refers both ends through the gain at the
+  upper one, so where the gain falls the total reads high by about the gain's fall over one step.
+  At 20 points a decade the gap was 3.4% at slow_cold, code 27, and 13% at code 0, and at 100 points
+  0.7% and 2.4%. The noise bench now runs 200 points a decade (about 3 s more a run on the extracted
+  core), where the two agree within 0.4% at every trimmed code, prints both, and judges the larger.
+  The gap is a row of its own (noise_integral_agreement, at most 2%), so a grid that stops serving
+  fails.
 - ``meas`` does not take ``vdb(outp,outn)``. The benches form ``db(v(outp)-v(outn))`` with ``let``.
 - A plot name cannot be followed by a dot inside ``$name`` substitution. Write ``{$name}.vector``.
 - PSP gives V_DS and V_DS,sat of a PMOS as positive numbers, so the margin is ``vds - vdss`` for
