@@ -9,7 +9,7 @@ UNIT_PF = 0.489
 
 # name: (units in each floating half, grounded units on each side, what the floating part is)
 ARRAYS = {
-    "cap_c1": (17, 5, "C1 and C3: 19.3 pF less 1.2 pF of grounded share and about 1.5 pF of cell and extracted wiring load"),
+    "cap_c1": (16, 6, "C1 and C3: 19.3 pF less 1.5 pF of grounded share and about 2.2 pF of cell and extracted wiring load"),
     "cap_c2": (10, 10, "C2: 13.2 pF less 2.4 pF of grounded share and about 1.0 pF of cell and extracted wiring load"),
 }
 

@@ -194,10 +194,11 @@ def search(half, grounded, rows, columns, fillers, free, seed, restarts, steps):
     return best[1] if best else None
 
 
-def full_map(name, pitch_x, pitch_y):
+def full_map(name, pitch_x, pitch_y, shape=None):
     half, grounded, _ = ARRAYS[name]
     even = half % 2 == 0 and grounded % 2 == 0
-    for rows, columns in grids(2 * (half + grounded), pitch_x, pitch_y, even)[:8]:
+    choices = [shape] if shape else grids(2 * (half + grounded), pitch_x, pitch_y, even)[:8]
+    for rows, columns in choices:
         try:
             inner = unit_map(half, grounded, rows, columns)
         except ValueError:
@@ -249,8 +250,8 @@ def snap(value):
 
 # Array
 
-def plan(layout, name):
-    """Unit cell, channel sizes and unit map of one array."""
+def plan(layout, name, shape=None):
+    """Unit cell, channel sizes and unit map of one array, of inner rows and columns `shape` if given."""
     width, length = unit_size()
     unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
     if unit is None:
@@ -262,12 +263,12 @@ def plan(layout, name):
     pitch_y = length + 2 * PLATE_MARGIN + row_gap
     return {"unit": unit, "width": width, "length": length, "inset_x": top_plate.left,
             "inset_y": top_plate.bottom, "column_gap": column_gap, "row_gap": row_gap,
-            "pitch_x": pitch_x, "pitch_y": pitch_y, "units": full_map(name, pitch_x, pitch_y)}
+            "pitch_x": pitch_x, "pitch_y": pitch_y, "units": full_map(name, pitch_x, pitch_y, shape)}
 
 
-def cap_array(layout, name, labels=False):
+def cap_array(layout, name, labels=False, shape=None):
     """Draw cap_c1 or cap_c2 and return (cell, {port: (x, y)}) with the strip centre at the bottom edge."""
-    sizes = plan(layout, name)
+    sizes = plan(layout, name, shape)
     unit, units = sizes["unit"], sizes["units"]
     width, length, inset_x, inset_y = sizes["width"], sizes["length"], sizes["inset_x"], sizes["inset_y"]
     column_gap, row_gap, pitch_x, pitch_y = (sizes[key] for key in ("column_gap", "row_gap", "pitch_x", "pitch_y"))

@@ -23,8 +23,8 @@ PAD = 0.31
 ROW_CLEARANCE = 0.3
 ITEM_GAP = 0.8
 PIN_WIDTH = 0.5
-PIN_PITCH = 2.5
-CELL_HEIGHT = 225.5
+PIN_PITCH = 1.5
+CELL_HEIGHT = 229.0
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -558,6 +558,14 @@ class Transconductor:
             else:
                 canvas.stub(x, low, high, net)
 
+        # shield strips over the whole height, tied wherever they cross their own net
+        for net, x in self.shields:
+            for number, channel in enumerate(channels):
+                for key, track in channel["tracks"].items():
+                    if key[0] == net:
+                        canvas.via1(x, track[0], net)
+            canvas.stub(x, RAIL / 2, height - RAIL - PAD / 2, net)
+
         # jumpers join a net's lower and upper tracks at the channel's right end
         right = max(item.right for row in rows for item in row["items"] if item.right is not None)
         for number, channel in enumerate(channels):
@@ -575,6 +583,7 @@ class Transconductor:
                 x += 0.6
         width = snap(right + MARGIN + 1.0)
         self.width, self.height, self.natural = width, height, natural
+        self.channels, self.spans, self.trunk_x = channels, spans, trunk_x
 
         # rails, with a landing strip under the vdd rail for vias below H - 3
         canvas.box("metal1", 0, 0, width, RAIL, "vss")
@@ -582,14 +591,23 @@ class Transconductor:
         canvas.box("metal1", MARGIN, height - RAIL - LANDING, width - MARGIN, height - RAIL, "vdd")
         self.ties(channels, width, height)
 
-        # tracks
+        # tracks; a net and its twin span the same length in every channel
+        reach = {}
+        twins = {}
+        for first, second in plan.get("twins", ()):
+            twins[first], twins[second] = second, first
+        for (number, net, part), xs in spans.items():
+            for name in (net, twins.get(net)):
+                low, high = reach.get((number, name), (min(xs), max(xs)))
+                reach[(number, name)] = (min(low, min(xs)), max(high, max(xs)))
         for (number, net, part), xs in spans.items():
             if (number, part) in ((0, "shared"), (len(channels) - 1, "shared")):
                 continue
             if (net, part) in channels[number]["ties"]:
                 continue
             track_y = channels[number]["tracks"][(net, part)][0]
-            start, end = min(xs) - 0.3, max(xs) + 0.3
+            low, high = reach[(number, net)]
+            start, end = low - 0.3, high + 0.3
             end = max(end, start + 0.9)
             canvas.box("metal1", start, track_y - TRACK_WIDTH / 2, end, track_y + TRACK_WIDTH / 2, net)
         for number, channel in enumerate(channels):
@@ -625,6 +643,11 @@ class Transconductor:
                     tracks[(net, part)] = (y + TIE_WIDTH / 2, y, y + TIE_WIDTH)
                     ties.append((net, part))
                     y += TIE_WIDTH + TRACK_SPACE + 0.1
+                elif net.startswith("shield:"):
+                    key = (net[7:], f"shield{len(ties)}")
+                    tracks[key] = (y + TRACK_WIDTH / 2, y, y + TRACK_WIDTH)
+                    ties.append(key)
+                    y += TRACK_WIDTH + TRACK_SPACE
                 else:
                     tracks[(net, part)] = (y + TRACK_WIDTH / 2, y, y + TRACK_WIDTH)
                     y += TRACK_WIDTH + TRACK_SPACE
@@ -632,22 +655,58 @@ class Transconductor:
         return y - TRACK_SPACE + ROW_CLEARANCE
 
     def corridor(self):
-        x = MARGIN + 0.3
-        last_pin = None
-        positions = {}
-        for net in self.plan["trunks"]:
-            width = PIN_WIDTH if net in PORTS else STUB_WIDTH
-            centre = x + width / 2
-            if net in PORTS and last_pin is not None and centre < last_pin + PIN_PITCH:
-                centre = last_pin + PIN_PITCH
-            if net in PORTS:
-                last_pin = centre
-            positions[net] = snap(centre)
-            x = centre + width / 2 + TRACK_SPACE
-        missing = [net for net in PORTS if net not in positions]
+        """x of every trunk, and of the shield strips, left to right from the plan's trunk list.
+
+        The trunks between two pin strips are centred in their gap, and those after the last pin
+        strip are centred as if another one followed, so a run of pins and shields listed as a
+        mirror image is drawn as one.
+        """
+        entries = self.plan["trunks"]
+        widths = [PIN_WIDTH if net in PORTS else STUB_WIDTH for net in entries]
+        positions, shields = {}, []
+        ports = [index for index, net in enumerate(entries) if net in PORTS]
+        missing = [net for net in PORTS if net not in entries]
         if missing:
             raise ValueError(f"{self.name}: no pin strip for {missing}")
-        return positions, x - MARGIN
+
+        def needed(first, last):
+            return sum(widths[first:last]) + (last - first + 1) * TRACK_SPACE
+
+        # trunks before the first pin strip, packed from the left
+        x = MARGIN + 0.3
+        centres = {}
+        for index in range(ports[0]):
+            centres[index] = x + widths[index] / 2
+            x += widths[index] + TRACK_SPACE
+        previous = x + PIN_WIDTH / 2 - PIN_PITCH
+        for number, index in enumerate(ports):
+            start = ports[number - 1] + 1 if number else ports[0]
+            centre = max(previous + PIN_PITCH, x + PIN_WIDTH / 2,
+                         previous + PIN_WIDTH / 2 + needed(start, index) + PIN_WIDTH / 2)
+            centres[index] = centre
+            self.centre_between(centres, widths, previous, centre, start, index)
+            previous = centre
+            x = centre + PIN_WIDTH / 2 + TRACK_SPACE
+        tail = len(entries)
+        following = max(previous + PIN_PITCH, previous + PIN_WIDTH + needed(ports[-1] + 1, tail))
+        self.centre_between(centres, widths, previous, following, ports[-1] + 1, tail)
+        for index, net in enumerate(entries):
+            if net.startswith("shield:"):
+                shields.append((net[7:], snap(centres[index])))
+            else:
+                positions[net] = snap(centres[index])
+        right = max(centres[index] + widths[index] / 2 for index in centres)
+        self.shields = shields
+        return positions, right + TRACK_SPACE - MARGIN
+
+    @staticmethod
+    def centre_between(centres, widths, left, right, first, last):
+        """Centres the trunks first..last - 1 in the gap between pin strips at `left` and `right`."""
+        span = sum(widths[first:last]) + max(0, last - first - 1) * TRACK_SPACE
+        x = (left + right) / 2 - span / 2
+        for index in range(first, last):
+            centres[index] = x + widths[index] / 2
+            x += widths[index] + TRACK_SPACE
 
     def ties(self, channels, width, height):
         canvas = self.canvas
@@ -659,6 +718,9 @@ class Transconductor:
         for channel in channels:
             for net, part in channel["ties"]:
                 _, bottom, top = channel["tracks"][(net, part)]
+                if part.startswith("shield"):
+                    canvas.box("metal1", MARGIN + 0.5, bottom, width - MARGIN - 0.5, top, net)
+                    continue
                 master = ptap if net == "vss" else ntap
                 canvas.place(master, MARGIN + 0.5, bottom)
                 canvas.box("metal1", MARGIN + 0.5, bottom + 0.03, width - MARGIN - 0.5, top - 0.03, net)
@@ -759,24 +821,25 @@ GM_CELL = {
     "channels": [
         None,
         (["ibias", "XA.tail", "tail", "r0", "nload", "nw", "ncas"], [], ["tail", "r0", "a1", "b1"]),
-        (["s1", "s2", "q0"], ["tie:vss"], ["s1", "s2", "q0", "XA.tail"]),
-        (["inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "ncas", "d1", "d2", "outn", "outp"],
-         [], ["outn", "outp", "sense", "x", "nload", "ctrl"]),
+        (["q0", "shield:vss", "s1", "s2"], ["tie:vss"], ["s1", "s2", "shield:vss", "q0", "XA.tail"]),
+        (["vcm", "ncas", "sense", "XA.nsense", "x", "ctrl", "shield:vss", "outn", "d1", "inp", "inn", "d2",
+          "outp", "shield:vss"], [], ["outn", "sense", "outp", "shield:vss", "x", "nload", "ctrl"]),
         (["ctrlg"], [], ["x", "nload", "nw", "ncas"]),
         ([], ["tie:vdd"], []),
-        (["x", "nload", "XA.nsense", "ctrl"], [], ["outp", "outn", "ctrlg"]),
+        (["x", "nload", "XA.nsense", "ctrl", "shield:vdd"], [], ["outn", "ctrlg", "outp", "shield:vdd"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        (["outp", "outn"], ["nload"], ["outp", "outn"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        (["outp", "outn"], ["nload"], ["outp", "outn"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        (["outp", "outn"], ["nload"], ["outp", "outn"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn"], ["nload"], ["outn", "outp"]),
+        (["outp", "outn"], ["nload"], ["outp", "outn"]),
         ([], [], []),
     ],
-    "trunks": ["vss", "inp", "tail", "XA.tail", "inn", "sense", "XA.nsense", "ibias", "ctrl",
-               "ctrlg", "vcm", "x", "nload", "outp", "nw", "ncas", "outn", "vdd"],
+    "trunks": ["vss", "vdd", "tail", "XA.tail", "sense", "XA.nsense", "ctrl", "ctrlg", "x", "nload", "nw",
+               "ncas", "vcm", "shield:vss", "outn", "inp", "ibias", "inn", "outp", "shield:vss"],
+    "twins": [("inp", "inn"), ("outp", "outn"), ("d1", "d2"), ("s1", "s2"), ("a1", "b1")],
 }
 
 GM_INPUT = {
@@ -803,17 +866,19 @@ GM_INPUT = {
     ],
     "channels": [
         None,
-        (["ibias", "XA.tail", "tail", "r0"], ["nload"], ["tail", "r0", "a1", "a2", "b1", "b2", "x"]),
-        (["s1", "s2", "q0"], ["tie:vss"], ["s1", "s2", "q0", "XA.tail"]),
-        (["inp", "inn", "XA.nsense", "ctrl", "sense", "vcm", "x", "outn", "outp"],
-         [], ["inp", "inn", "outn", "outp", "s1", "s2"]),
-        ([], ["tie:vss"], ["outn", "outp", "sense", "ctrl"]),
-        ([], ["ctrlg"], ["outp", "outn", "nload"]),
+        (["ibias", "XA.tail", "tail", "r0"], ["nload"],
+         ["tail", "r0", "x", "shield:vss", "a2", "a1", "b1", "b2", "shield:vss"]),
+        (["q0", "shield:vss", "s1", "s2"], ["tie:vss"], ["s1", "s2", "shield:vss", "q0", "XA.tail"]),
+        (["vcm", "XA.nsense", "ctrl", "sense", "x", "shield:vss", "outn", "inp", "inn", "outp", "shield:vss"],
+         [], ["s1", "outn", "inp", "inn", "outp", "s2", "shield:vss"]),
+        ([], ["tie:vss"], ["shield:vss", "outn", "sense", "outp", "shield:vss", "ctrl"]),
+        ([], ["ctrlg"], ["shield:vss", "outn", "nload", "outp", "shield:vss"]),
         ([], ["tie:vdd"], []),
-        (["outp", "outn", "nload", "x", "XA.nsense", "ctrl"], [], []),
+        (["shield:vdd", "outn", "nload", "outp", "shield:vdd", "x", "XA.nsense", "ctrl"], [], []),
     ],
-    "trunks": ["vss", "inp", "tail", "XA.tail", "inn", "sense", "XA.nsense", "ibias", "ctrl",
-               "vcm", "x", "nload", "outp", "s1", "s2", "outn", "vdd"],
+    "trunks": ["vss", "vdd", "tail", "XA.tail", "sense", "XA.nsense", "ctrl", "x", "nload", "vcm", "shield:vss",
+               "outn", "s1", "inp", "ibias", "inn", "s2", "outp", "shield:vss"],
+    "twins": [("inp", "inn"), ("outp", "outn"), ("s1", "s2"), ("a1", "b1"), ("a2", "b2")],
 }
 
 
