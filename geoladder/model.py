@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from . import filterbench, measure, spice
+from . import filterbench, measure, netlist, spice
+from .netlist import NetlistError, spice_number
 from .trim import bits, check_code
 
 ROOT = spice.ROOT
@@ -36,14 +37,6 @@ SWEEP_HZ = (10e3, 3e6)
 
 SOURCE_OHMS = 1e3
 LOAD_FARADS = 1e-12
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
-
-
-class NetlistError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -74,17 +67,6 @@ class Characterisation:
 
 
 # Small fits
-
-def spice_number(word):
-    """A SPICE value such as 2.1f, 18u or 1.5meg."""
-    found = SPICE_NUMBER.fullmatch(word.strip())
-    if not found:
-        raise NetlistError(f"{word!r} is not a SPICE number")
-    value = float(found[1]) * SUFFIXES.get((found[2] or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise NetlistError(f"{word!r} is not finite")
-    return value
-
 
 def _finite(name, *arrays):
     arrays = [np.asarray(array, dtype=float) for array in arrays]
@@ -144,59 +126,16 @@ def worst_error(model_hz, transistor_hz):
 
 # Netlists
 
-def _logical_lines(text):
-    """Lines with continuations joined, comments dropped, as (line number, text)."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s\$|^\$|;", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: a continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line.lstrip()[1:].strip())
-        else:
-            lines.append((number, line.strip()))
-    return lines
-
-
 def subcircuits(text):
-    """{name: (ports, [(line number, element line)])} of every .subckt in a netlist."""
-    found, current = {}, None
-    for number, line in _logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"line {number}: .subckt inside .subckt {current}")
-            if len(words) < 2:
-                raise NetlistError(f"line {number}: .subckt without a name")
-            current = words[1].lower()
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word.lower())
-            found[current] = (ports, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(f"line {number}: .ends outside a .subckt")
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            found[current][1].append((number, line))
-    if current is not None:
-        raise NetlistError(f".subckt {current} has no .ends")
-    return found
+    """{name: (ports, [(line number, element line)])} of every .subckt, names and ports in lower case."""
+    return {name.lower(): ([port.lower() for port in cell.ports], cell.elements)
+            for name, cell in netlist.subcircuits(text).items()}
 
 
 def _instance(number, line):
-    """(nets, subcircuit, {parameter: text}) of an X line."""
-    words = line.split()
-    positional = [word for word in words[1:] if "=" not in word]
-    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-    if len(positional) < 2:
-        raise NetlistError(f"line {number}: {line!r} is not an instance")
-    return [net.lower() for net in positional[:-1]], positional[-1].lower(), parameters
+    """(nets, subcircuit, {parameter: text}) of an X line, in lower case."""
+    nets, model, parameters = netlist.instance(number, line)
+    return [net.lower() for net in nets], model.lower(), parameters
 
 
 def capacitors(text, top="ladder_core"):

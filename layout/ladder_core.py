@@ -8,12 +8,14 @@ from pathlib import Path
 import pya
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 
 from capacitors import cap_array  # noqa: E402
+from geoladder import netlist  # noqa: E402
 from transconductor import draw_gm_cell, draw_gm_input  # noqa: E402
 
-ROOT = HERE.parent
 OUTPUT = ROOT / "build/gds/ladder_core.gds"
 
 # Floor plan, left to right; the upper row is turned over so that its pins face the channel
@@ -47,23 +49,23 @@ DRAW = {"gm_cell": draw_gm_cell, "gm_input": draw_gm_input}
 
 def instances():
     """(name, subcircuit, {port: net}) of every instance in cells/ladder_core.spice, in netlist order."""
-    text = (ROOT / "cells/ladder_core.spice").read_text()
-    body = text.split(".subckt ladder_core", 1)[1].split(".ends", 1)[0]
+    path = ROOT / "cells/ladder_core.spice"
+    core = netlist.subcircuit(netlist.read(path), "ladder_core", str(path))
     found = []
-    for line in body.splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or not fields[0].lower().startswith("x"):
+    for number, line in core.elements:
+        if line[0].lower() != "x":
             continue
-        *nets, subcircuit = fields[1:]
+        nets, subcircuit, _ = netlist.instance(number, line)
         if subcircuit in DRAW:
             ports = CELL_PORTS + ["vdd", "vss"]
         elif subcircuit.startswith("cap_"):
             ports = ["p", "n", "vss"]
         else:
             continue
+        name = line.split()[0].lower()
         if len(nets) != len(ports):
-            raise ValueError(f"{fields[0]}: {len(nets)} nets for the {len(ports)} ports of {subcircuit}")
-        found.append((fields[0].lower(), subcircuit, dict(zip(ports, nets))))
+            raise ValueError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {subcircuit}")
+        found.append((name, subcircuit, dict(zip(ports, nets))))
     return found
 
 

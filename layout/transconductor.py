@@ -1,7 +1,7 @@
 """Layout of the transconductors gm_cell and gm_input, each with its cmfb_amp, for the ladder core."""
 
 import math
-import re
+import sys
 from pathlib import Path
 
 try:
@@ -9,7 +9,12 @@ try:
 except ImportError:
     import klayout.db as pya
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoladder import netlist  # noqa: E402
+
+CELLS = ROOT / "cells"
 
 GRID = 0.005
 MARGIN = 2.0
@@ -43,35 +48,11 @@ def snap(value):
 
 # Netlist
 
-def _value(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([unpm]?)", text)
-    if not match:
-        raise ValueError(f"cannot read size {text!r}")
-    number = float(match.group(1))
-    return number * scale[match.group(2)] if match.group(2) else number * 1e6
-
-
 def _subckt(name, folder):
-    lines = []
-    for raw in (folder / f"{name}.spice").read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    body, ports, inside = [], None, False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends" and inside:
-            return ports, body
-        elif inside:
-            body.append(words)
-    raise ValueError(f"no subcircuit {name} in {folder / name}.spice")
+    """(ports, element words) of subcircuit `name` in folder/name.spice."""
+    path = folder / f"{name}.spice"
+    cell = netlist.subcircuit(netlist.read(path), name, str(path))
+    return cell.ports, [netlist.element(number, line) for number, line in cell.elements]
 
 
 TERMINALS = {"nmos": "dgsb", "pmos": "dgsb", "rsil": "pnb", "rppd": "pnb", "rhigh": "pnb", "cmim": "tb"}
@@ -84,17 +65,15 @@ def read_devices(cell, folder=CELLS, prefix="", mapping=None):
     ports, body = _subckt(cell, folder)
     mapping = mapping or {port: port for port in ports}
     devices = {}
-    for words in body:
-        name = words[0]
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        plain = [word for word in words[1:] if "=" not in word]
-        model, nodes = plain[-1], plain[:-1]
+    for element in body:
+        name, params = element.name, element.parameters
+        model, nodes = element.nodes[-1], element.nodes[:-1]
         nets = [mapping.get(node, prefix + node) for node in nodes]
         if model in MODELS:
             kind = MODELS[model]
             device = {"kind": kind, "nets": dict(zip(TERMINALS[kind], nets))}
             for key in ("w", "l"):
-                device[key] = _value(params[key])
+                device[key] = netlist.micrometres(params[key])
             device["ng"] = int(params.get("ng", 1))
             devices[prefix + name] = device
         else:
