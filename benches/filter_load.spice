@@ -2,10 +2,11 @@
 .include ../cells/channel_filter.spice
 .param sine_volts=0 sine_hz=1
 
-* differential source about vcm through 1 kOhm a side
+* differential source about vcm through 1 kOhm a side, with a common-mode term for the rejection bench
 Vsig sig 0 dc 0 ac 1 sin(0 {sine_volts} {sine_hz})
-Ep srcp vcm sig 0 0.5
-En srcn vcm sig 0 -0.5
+Vsrccm srccm vcm dc 0 ac 0
+Ep srcp srccm sig 0 0.5
+En srcn srccm sig 0 -0.5
 Rsp srcp inp 1k
 Rsn srcn inn 1k
 
