@@ -351,10 +351,14 @@ Layout
 
 .. image:: plots/ladder_core.png
 
-The ladder core (seven transconductors in a row, the routing channel above them and the three
-capacitor arrays on top) is drawn by ``layout/ladder_core.py`` from the kit's PCells and extracted
-for every figure above. It measures 1781 um by 497 um, has zero DRC errors and an LVS match in
-the same clean-clone run (``signoff/ladder_core.toml``), and carries 31.2 pF of extracted wiring capacitance in all.
+The ladder core is drawn by ``layout/ladder_core.py`` from the kit's PCells in two rows that face
+one routing channel: gm_input and four loop cells below, and C1, C2, two loop cells and C3 above.
+The figures above come from an earlier single-row drawing of the same circuit. The folded core
+measures 1304 um by 483 um, has zero DRC errors, an LVS match and no antenna violation, and carries
+35.2 pF of extracted wiring capacitance in all. Each node's p and n sides are drawn as twins, and
+their wiring capacitance to the rest of the core differs by at most 0.52%. Without mismatch, the
+filter on this core rejects the source's common mode by at least 62.1 dB and the supply by at least
+59.7 dB at 1 MHz over the three corners.
 
 Known limits of this version
 ----------------------------

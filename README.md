@@ -69,20 +69,56 @@ layout fault caught by LVS, and the extracted core alone at 0.941 to 1.004 MHz o
 ## Layout
 
 The ladder core is drawn by `layout/ladder_core.py`, a klayout.db script that places the kit's PCells
-(`make layout`, which writes `build/gds/ladder_core.gds`). The seven transconductors stand in one row,
-each with its pair interdigitated between dummies, its degeneration strings side by side, its tail
-units and bias diode in one row with dummies, and its loads and control devices as a common centroid
-with dummies. A Metal3 channel above the row carries the ladder's nodes, and the three capacitor
-arrays stand above the channel, each common-centroid with its swapped halves interleaved and a ring of
-dummy units. The core measures 1781 um by 497 um (0.886 mm2, `ladder_core.area_um2`
-of the run below); most of it is the long PMOS loads of the loop cells, which hold the cell gain at
-85 C and 1.08 V, and the 128 MIM units of the arrays with their dummy rings. Its extracted wiring capacitance is 31.2 pF in all
-(`ladder_core.wiring_fF`, the sum over every net, most of it the arrays' plate wiring and the cells'
-bias nets). The run below gave zero DRC errors in the kit's deck and an LVS match, and our own script
-found no LU.b and no wide-metal violation. The drawing is `layout/ladder_core.py` with its two parts,
+(`make layout`, which writes `build/gds/ladder_core.gds`). Its floor plan is folded: two rows face one
+Metal3 channel that carries the ladder's nodes. The lower row holds gm_input and the cells t1, g12,
+g21 and g23, and the upper row, turned over so that its pins face the channel as well, holds C1, C2,
+g32, t3 and C3. Each transconductor has its pair interdigitated between dummies, its degeneration
+strings side by side, its tail units and bias diode in one row with dummies, and its loads and
+control devices as a common centroid with dummies. Each capacitor array is common-centroid with its
+swapped halves interleaved and a ring of dummy units. C1 and C3 take 16 floating and 6 grounded units
+a side on a grid of 6 by 8, which fits the row height.
+
+Every node's two sides are drawn as twins, because any difference in their capacitance to the rest
+of the core turns a common-mode or supply disturbance into a differential signal. In the channel the
+p and n tracks of a node lie side by side between vss shields and span the same length, so a pin or
+strip that crosses one also crosses the other. Inside a transconductor the tracks of a channel read
+the same from either end with p and n exchanged (outn, d1, inp, inn, d2, outp, for example), with a
+shield at each end, and the pin strips of outn, inp, ibias, inn and outp stand between two vss
+shield strips. The core bench's post `geoladder/twins.py` reads the extracted netlist that the bench
+simulated and prints the wiring capacitance of each side to everything but its twin (row twins, at
+most 2%).
+
+| Node | p side (fF) | n side (fF) | Mismatch (%) |
+|---|---|---|---|
+| n1p, n1n | 1630.5 | 1638.9 | 0.52 |
+| n2p, n2n | 1322.9 | 1328.5 | 0.43 |
+| outp, outn | 1333.0 | 1337.9 | 0.36 |
+
+The single-row drawing before it had 22 to 27% here, mostly the load gates' tracks beside the n
+outputs, and rejected a common-mode or supply disturbance at 1 MHz by only 32 dB. The rejection
+bench (`benches/rejection.sp`) drives the source's common mode and then vdd through the testbench's
+own sources and compares each with the differential gain at 1 MHz and code 16 (rows cmrr and psrr,
+at least 50 dB, no mismatch).
+
+| Corner | CMRR (dB) | PSRR (dB) |
+|---|---|---|
+| typical | 62.3 | 59.7 |
+| slow_cold | 62.1 | 60.8 |
+| fast_hot | 66.3 | 62.1 |
+
+The core measures 1304 um by 483 um (0.630 mm2, `ladder_core.area_um2`, row area at most 650000
+um2). Its extracted wiring capacitance is 35.2 pF in all (`ladder_core.wiring_fF`, the sum over every
+net, most of it the arrays' plate wiring, the cells' bias nets and the shields). The sign-off run of
+`signoff/ladder_core.toml` on this drawing gave zero DRC errors in the kit's deck, an LVS match, the
+planted riser fault caught by LVS and the extracted core alone at 0.954 to 1.016 MHz over the three
+corners. Our own script found no LU.b and no wide-metal violation, and the kit's antenna deck
+(`run_drc.py --antenna_only`) finds no violation, so the core needs no antenna diodes. The whole
+filter on this core gives 0.996 MHz at code 16 (typical), and the results table above still comes
+from the single-row core. The drawing is `layout/ladder_core.py` with its two parts,
 `layout/transconductor.py` (both transconductors from one set of drawing functions, with floor-plan
 tables written for each cell and device sizes read from the netlists) and `layout/capacitors.py`
-(the arrays, with unit counts read from `cells/cap_arrays.py`).
+(the arrays, with unit counts read from `cells/cap_arrays.py`). All three read netlists through
+`geoladder/netlist.py`, which imports only the standard library, so it also loads inside KLayout.
 
 ![ladder_core](doc/plots/ladder_core.png)
 
@@ -161,7 +197,7 @@ transistors).
 | cells/ | one hand-written SPICE subcircuit a block, and `cap_arrays.py`, which types out the capacitor arrays |
 | layout/ | the drawing script of the ladder core with its transconductor and capacitor-array parts, the LU.b and wide-metal rule script, and the picture script |
 | benches/ | the sign-off's ngspice decks, and hand benches of single blocks in `benches/blocks/` |
-| geoladder/ | the production trim procedure, the measurements, the command benches that run them on the transistors, the model bench, the long records and the datasheet's table |
+| geoladder/ | the production trim procedure, the netlist reader, the measurements, the command benches that run them on the transistors, the model bench, the long records and the datasheet's table |
 | model/ | the Verilog-A transconductor |
 | signoff/ | the sign-off configurations, the locked limits (copied unchanged) and the pending list |
 | tests/ | pytest tests, with inputs written by the project in `tests/cases/` and the planted faults in `tests/faults/` |
