@@ -3,9 +3,11 @@
 
 from pathlib import Path
 
-# cap_cmim 18 um x 18 um: 0.486 pF of area and 2.9 fF of edge at 1.5 fF/um2 and 40 aF/um
-UNIT = "w=18u l=18u"
-UNIT_PF = 0.489
+# cap_cmim 18.4 um x 18.4 um: 0.508 pF of area and 2.9 fF of edge at 1.5 fF/um2 and 40 aF/um
+# The unit is about 4% above the value that centres code 16 on 1.0 MHz at typical, so a fast part
+# trims about one code higher, where its loop pairs distort less in the cold.
+UNIT = "w=18.4u l=18.4u"
+UNIT_PF = 0.511
 
 # name: (units in each floating half, grounded units on each side, what the floating part is)
 ARRAYS = {
