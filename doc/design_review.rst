@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation only, and a second
 set of cases came in afterwards. The first build was then read again as netlists, operating points and
 runs (V1 to V5), and the headroom rework that answers V1 was itself reviewed before it was simulated,
-from the specification and the changed plan alone, by hand calculation on single kit devices (H1 to H6). Each finding below gives the failing case, what it would have broken,
+from the specification and the changed plan alone, by hand calculation on single kit devices (H1 to H6).
+The drawn core and the model were then read again (W1 to W10), and the plan for the noise work was
+reviewed from the specification, the architecture and that plan alone, by hand calculation and single-cell
+runs without extracted parasitics (N1 to N6). Each finding below gives the failing case, what it would have broken,
 the fix that is now in the design, and the bench or row of ``signoff/channel_filter.toml`` that covers
 it. No limit of the specification was eased by any fix.
 
@@ -171,6 +174,123 @@ it. No limit of the specification was eased by any fix.
      - Table corrected. The built cell keeps its tail 33 to 38 mV above V_DS,sat at code 31, 1.08 V,
        short of the 45 mV aimed at by up to 12 mV.
      - ``cell`` bench input_stack_margin_mv
+
+   * - W1
+     - The drawn core's twins were not twins. The n side of every ladder node carried 22 to 26% more
+       capacitance to everything but its own twin, most of it each cell's load-gate net, so a supply
+       or common-mode disturbance near 1 MHz reached the output at about -33 dB.
+     - a disturbance at the band edge reaches the output
+     - The core is redrawn with each twin the other's mirror image: every node's p and n tracks side by
+       side between vss shields in the channel, each cell's tracks in an order that reads the same
+       from either end with p and n swapped, and the pin strips between vss shield strips.
+     - ``core`` bench post, row ``twins`` (at most 2%) in ``signoff/ladder_core.toml``;
+       ``rejection`` bench, rows ``cmrr`` and ``psrr`` (at least 50 dB) at every corner
+   * - W2
+     - The core's bounding box was 0.886 mm2 but only 0.562 mm2 of it held cells and arrays.
+     - area
+     - Folded into two rows that face one channel (gm_input, T1, G12, G21 and G23 below, the arrays,
+       G32 and T3 above, turned over). C1 and C3 became 16 floating and 6 grounded units a side to fit
+       the row height.
+     - row ``area`` (ladder_core.area_um2, at most 650000 um2) in ``signoff/ladder_core.toml``
+   * - W3
+     - Noise at the stretch row: 103.5 to 119.6 uVrms against 100. The PMOS loads gave 58% of the MOS
+       noise power, the control devices and the pairs 21% each, flicker 3.9%.
+     - stretch row missed on the main figure
+     - gm_input scaled by 13/10.5 at equal density, so the later cells' noise is referred through
+       1.8 dB more gain (N1 to N6 below reviewed this plan). Distortion was split on the model first,
+       and the arrays' unit grew by 4% so that a fast part trims a code higher (design notes).
+     - rows ``noise_stretch``, ``thd_fast_cold``, ``thd``, ``ripple``, ``cmfb_phase_margin`` and
+       ``power``
+   * - W4
+     - ngspice's inoise_total and the density integral disagreed by up to 13%, and the row took one of
+       them without saying why.
+     - the main figure's method unexplained
+     - ngspice refers both ends of each step through the gain at its upper end, so it reads high where
+       the gain falls. The bench runs 200 points a decade, where the two agree within 0.4% at every
+       trimmed code, and judges the larger.
+     - ``noise`` bench, row ``noise_integral_agreement`` (at most 2%); ``tests/test_noise.py`` on
+       densities of known integral
+   * - W5
+     - cell_gain was left at 95.7, because wider cascodes had opened a latched operating point in the
+       dac sweep, and whether that point was a state the filter holds was not known.
+     - a project row missed, its cause unproven
+     - Cascodes at w=96u, a fourth attempt, with the new gm_input on the extracted core: no operating
+       point latched in the dac sweeps, and a filter forced into the old latched state leaves it.
+     - row ``cell_gain``; ``latch`` bench, row ``latch_release`` (node 2 held at 0.2 V, released,
+       settles within 50 us, codes 0 and 31, every corner); ``dac`` rows at every corner and sample
+   * - W6
+     - ``doc/records.rst`` began with a format string that had lost its f prefix, so the long
+       records did not name their run.
+     - a document's figures did not name their run
+     - Mended, and the report generators got a test that no unformatted field is left.
+     - ``tests/test_reports.py``
+   * - W7
+     - Nothing in CI checked antennas, although the core has long gate nets (vcm across the core, each
+       cell's load-gate and cascode-gate nets).
+     - a charged gate could be damaged, unseen after a redraw
+     - The kit's antenna deck runs on the drawn core in ``make rules`` with zero violations required,
+       and our own script prints the worst ratio of each antenna rule beside the LU.b and wide-metal
+       margins. No diode was needed.
+     - ``make rules`` in CI
+   * - W8
+     - The pending list lacked the automatic tuning and the fifth-order ladder.
+     - the list of what is not built was incomplete
+     - The locked tuning rows stand under their channel_filter:spec keys, and tune_replica, tune_ctrl,
+       the tuning logic's fault and the fifth-order ladder under keys of their own.
+     - ``signoff/pending``, read
+   * - W9
+     - records.py held five jobs in 1165 lines, the netlist was parsed in three places, the corners and
+       limits were typed again in Python, and the trim pins were decoded in seven decks.
+     - style
+     - records split by job, one netlist reader (``geoladder/netlist.py``), corners and limits read
+       from the locked limits file, and the trim pins in one included file.
+     - reading; the sign-off benches gave the same figures before and after
+   * - W10
+     - The README's first command ran the bare schematic core (1.076 MHz at code 16) instead of the
+       drawn and extracted one that every row judges.
+     - a newcomer's first figures were not the product's
+     - ``make typical`` draws and extracts the core first, and the schematic is an option that says so.
+     - the README's first command on a fresh clone
+   * - N1
+     - Review of the noise plan: gm_input's wider control devices put more gate area on its ctrl net,
+       and a hand bench of node 1 lost 1.1 to 1.9 degrees of common-mode phase margin.
+     - risk to cmfb_phase_margin
+     - None needed: the cmfb bench on the extracted core gives at least 60.8 degrees (fast_hot, code
+       31). Keeping the control devices at w=32u would win about 3 degrees and lower the control share
+       to 16%.
+     - ``cmfb`` bench, row ``cmfb_phase_margin``
+   * - N2
+     - thd_fast_cold keeps little margin, and that margin rests on a partial cancellation of gm_input's
+       and the loop cells' third harmonics. On transistors the THD moves by about 0.75 dB a code.
+     - risk to thd_fast_cold
+     - Measured on transistors before adoption (-40.8 dBc at code 7), then the arrays' unit grew by 4%
+       so the fast part trims at code 8 (-41.2 dBc on the folded core).
+     - row ``thd_fast_cold``; the THD-against-code record in the design notes
+   * - N3
+     - The plan quoted the expected noise on the model's scale, which read below the transistors.
+     - stretch row at risk
+     - Run on transistors at every corner: 82.1 to 94.6 uVrms.
+     - rows ``noise`` and ``noise_stretch``
+   * - N4
+     - The latch row holds node 2 at 0.2 V at codes 0 and 31 only, and the old latch was met at other
+       codes. A hand sweep of the held voltage put the weakest restoring current at 0.30 to 0.36 V.
+     - a latch at another code would go unseen
+     - The dac bench solves all 32 operating points at every corner and mismatch sample, and a latched
+       code shows there as a step far above 2.5%. The release row stays at codes 0 and 31 to keep CI
+       short.
+     - rows ``latch_release``, ``trim_step`` and ``trim_step_mismatch``
+   * - N5
+     - gm_input's comment said its Gm was 1.24 times the loop cells'. At equal unit current the ratio is
+       1.07 to 1.18, since 1.24 is the ratio to the first gm_input.
+     - a wrong comment
+     - Comment corrected, and the passband gain is taken from the ac bench (-5.0 dB at typical, code 16).
+     - ``ac`` bench, dc_gain_db
+   * - N6
+     - The plan named no layout work, though both cells are drawn, and cmfb_amp's comment called its
+       diode half of a control device, which is no longer true for gm_input.
+     - a plan gap and a wrong comment
+     - Both cells redrawn with the folded core and the comment narrowed to the loop cell.
+     - ``signoff/ladder_core.toml`` (DRC, LVS, extraction)
 
 State in the sign-off run of commit dba679c by ``.ci/run`` (ladder core drawn and extracted, bias,
 DAC and vcm generator schematic). R1 gives 0.980 MHz at typical code 16. R2 and V1 give ripple of at
