@@ -24,6 +24,12 @@ WIDE_RULES = {
 
 CIRCLE_POINTS = 64
 
+# Margins: the tie reach is bisected to this resolution on a finer circle, and spaces beside wide
+# lines are looked for up to this far beyond their rule.
+REACH_RESOLUTION_UM = 0.001
+MARGIN_CIRCLE_POINTS = 256
+SPACE_WINDOW_UM = 1.0
+
 
 class LayoutError(RuntimeError):
     pass
@@ -73,20 +79,32 @@ def _distance_to_edges(point, edges):
     return best
 
 
-def latchup(layout, top):
-    """Parts of N+ active outside NWell that lie farther than 20 um from every contacted substrate tie."""
+def _nplus_and_ties(layout, top):
     activ, psd, nwell = (region(layout, top, layer) for layer in (ACTIV, PSD, NWELL))
     nplus = (activ - psd) - nwell
     ties = ((activ & psd) - nwell).interacting(region(layout, top, CONT))
+    return nplus, ties
+
+
+def _reach(ties, radius_um, dbu, points):
+    """The area within radius_um of a tie, by a polygon inscribed in the circle (never beyond the true reach)."""
+    if ties.is_empty():
+        return db.Region()
+    reach = radius_um / dbu
+    circle = db.Polygon([db.Point(round(reach * math.cos(2 * math.pi * k / points)),
+                                  round(reach * math.sin(2 * math.pi * k / points)))
+                         for k in range(points)])
+    return ties.minkowski_sum(circle).merged()
+
+
+def latchup(layout, top):
+    """Parts of N+ active outside NWell that lie farther than 20 um from every contacted substrate tie."""
+    nplus, ties = _nplus_and_ties(layout, top)
     if nplus.is_empty():
         return []
 
     # A 64-gon inscribed in the 20 um circle: at most 0.1% short of the true reach, never beyond it.
-    reach = TIE_REACH_UM / layout.dbu
-    circle = db.Polygon([db.Point(round(reach * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
-                                  round(reach * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
-                         for k in range(CIRCLE_POINTS)])
-    covered = ties.minkowski_sum(circle).merged() if not ties.is_empty() else db.Region()
+    covered = _reach(ties, TIE_REACH_UM, layout.dbu, CIRCLE_POINTS)
     tie_edges = list(ties.edges())
 
     found = []
@@ -94,6 +112,70 @@ def latchup(layout, top):
         far = max((_distance_to_edges(point, tie_edges) for point in piece.each_point_hull()), default=math.inf)
         found.append(Violation("LU.b", far * layout.dbu, piece.bbox().to_dtype(layout.dbu)))
     return sorted(found, key=lambda violation: -violation.value_um)
+
+
+def farthest_from_tie(layout, top):
+    """The largest distance in um from any N+ point to its nearest tie, within 20 um; None without N+.
+
+    The farthest point may lie inside an edge or inside the N+ (halfway between two ties), so the reach
+    that just covers every N+ shape is bisected instead of measuring from corners. The result is never
+    below the true distance. Beyond 20 um it is infinity, and latchup() gives the distances there.
+    """
+    nplus, ties = _nplus_and_ties(layout, top)
+    if nplus.is_empty():
+        return None
+
+    def covered(radius):
+        return (nplus - _reach(ties, radius, layout.dbu, MARGIN_CIRCLE_POINTS)).is_empty()
+
+    if not covered(TIE_REACH_UM):
+        return math.inf
+    low, high = 0.0, TIE_REACH_UM
+    while high - low > REACH_RESOLUTION_UM:
+        middle = (low + high) / 2
+        low, high = (low, middle) if covered(middle) else (middle, high)
+    return high
+
+
+def _beside(metal, wide, space, run, dbu):
+    """Edge pairs of metal closer than space to a wide line over more than run.
+
+    Shielding stays off: a wide line's own edges lie on the metal's, and with shielding they hide the
+    space to a neighbour that is wide as well.
+    """
+    return metal.separation_check(wide, round(space / dbu), False, db.Region.Euclidian, None, round(run / dbu) + 1,
+                                  None, False)
+
+
+@dataclass(frozen=True)
+class Spacing:
+    rule: str
+    space_um: float
+    closest_um: float = None  # None: no metal within the window beside a wide line
+    wide_lines: bool = True
+
+    @property
+    def margin_um(self):
+        return None if self.closest_um is None else self.closest_um - self.space_um
+
+
+def wide_metal_spacings(layout, top):
+    """The closest space beside wide lines under each wide-metal rule, looked for up to 1 um past the rule."""
+    found = []
+    dbu = layout.dbu
+    for name, rules in WIDE_RULES.items():
+        metal = region(layout, top, METALS[name])
+        for wider, run, space in rules:
+            rule = f"{name} space beside lines wider than {wider:g} um"
+            half = round(wider / 2 / dbu)
+            wide = metal.sized(-half).sized(half)
+            if wide.is_empty():
+                found.append(Spacing(rule, space, wide_lines=False))
+                continue
+            pairs = _beside(metal, wide, space + SPACE_WINDOW_UM, run, dbu)
+            closest = min((pair.distance() * dbu for pair in pairs.each()), default=None)
+            found.append(Spacing(rule, space, closest))
+    return found
 
 
 def wide_metal(layout, top):
@@ -107,8 +189,7 @@ def wide_metal(layout, top):
             wide = metal.sized(-half).sized(half)
             if wide.is_empty():
                 continue
-            pairs = metal.separation_check(wide, round(space / dbu), False, db.Region.Euclidian, None,
-                                           round(run / dbu) + 1, None)
+            pairs = _beside(metal, wide, space, run, dbu)
             for pair in pairs.each():
                 found.append(Violation(f"{name} space beside lines wider than {wider:g} um", pair.distance() * dbu,
                                        pair.bbox().to_dtype(dbu)))
@@ -123,21 +204,56 @@ def check(path):
     return latchup(layout, top), wide_metal(layout, top)
 
 
+def margins(path):
+    """(farthest N+ from a tie in um or None, Spacing of each wide-metal rule)."""
+    layout, top = read(path)
+    return farthest_from_tie(layout, top), wide_metal_spacings(layout, top)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS.")
+    parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS, with the margin of each.")
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     try:
         latch, wide = check(args.gds)
+        farthest, spacings = margins(args.gds)
     except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
     for violation in latch + wide:
         print(violation)
+
+    # LU.b
+    if latch:
+        farthest = latch[0].value_um
     print(f"lu_b_violations = {len(latch)}")
-    print(f"lu_b_farthest_um = {latch[0].value_um:.3f}" if latch else "lu_b_farthest_um = none")
+    if farthest is None:
+        print("LU.b: no N+ active outside NWell")
+        print("lu_b_margin_um = none")
+    else:
+        print(f"LU.b: farthest N+ lies {farthest:.3f} um from a tie, against {TIE_REACH_UM:g} um")
+        print(f"lu_b_farthest_um = {farthest:.3f}")
+        print(f"lu_b_margin_um = {TIE_REACH_UM - farthest:.3f}")
+
+    # Wide metal
     print(f"wide_metal_violations = {len(wide)}")
-    print(f"wide_metal_closest_um = {wide[0].value_um:.3f}" if wide else "wide_metal_closest_um = none")
+    for spacing in spacings:
+        if not spacing.wide_lines:
+            print(f"{spacing.rule}: no such line")
+        elif spacing.closest_um is None:
+            print(f"{spacing.rule}: nothing within {spacing.space_um + SPACE_WINDOW_UM:g} um, "
+                  f"margin above {SPACE_WINDOW_UM:g} um")
+        else:
+            print(f"{spacing.rule}: closest {spacing.closest_um:.3f} um against {spacing.space_um:g} um, "
+                  f"margin {spacing.margin_um:.3f} um")
+    measured = [spacing for spacing in spacings if spacing.margin_um is not None]
+    if measured:
+        least = min(measured, key=lambda spacing: spacing.margin_um)
+        print(f"wide_metal_margin_um = {least.margin_um:.3f}")
+    elif any(spacing.wide_lines for spacing in spacings):
+        print(f"wide_metal_margin_um = above {SPACE_WINDOW_UM:g}")
+    else:
+        print("wide_metal_margin_um = none")
     return 1 if latch or wide else 0
 
 

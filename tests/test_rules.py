@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db", reason="the rule script needs the klayout module")
+import klayout.db as db
 
 spec = importlib.util.spec_from_file_location("rules", Path(__file__).resolve().parent.parent / "layout/rules.py")
 rules = importlib.util.module_from_spec(spec)
@@ -80,6 +80,39 @@ def test_farthest_first_in_either_order(tmp_path, order):
     assert [round(violation.value_um) for violation in latch] == [36, 26]
 
 
+# LU.b margin
+
+def farthest(tmp_path, shapes, name="case.gds"):
+    layout, top = rules.read(draw(tmp_path, shapes, name))
+    return rules.farthest_from_tie(layout, top)
+
+
+def test_farthest_nplus_of_known_answer(tmp_path):
+    # the strip's far corners at x = 17 lie 16 um from the tie's edge at x = 1
+    assert farthest(tmp_path, tie(0, 0) + nplus(15, 0)) == pytest.approx(16.0, abs=0.005)
+
+
+def test_farthest_point_between_two_ties(tmp_path):
+    # a strip from 2 to 29 um between ties ending at 1 and starting at 30: every corner is within
+    # 1 um of a tie, but the middle of the strip lies 14.5 um from both
+    assert farthest(tmp_path, tie(0, 0) + tie(30, 0) + nplus(2, 0, width=27)) == pytest.approx(14.5, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [(5, 12), (12, 5)])
+def test_farthest_of_two_in_either_order(tmp_path, order):
+    # strips whose far ends lie order[0] + 1 and order[1] + 1 um from the tie
+    shapes = tie(0, 0) + nplus(1 + order[0], 0, width=1) + nplus(-order[1] - 1, 0, width=1)
+    assert farthest(tmp_path, shapes) == pytest.approx(13.0, abs=0.005)
+
+
+def test_farthest_beyond_reach_is_infinite(tmp_path):
+    assert farthest(tmp_path, tie(0, 0) + nplus(25, 0)) == float("inf")
+
+
+def test_no_nplus_has_no_farthest(tmp_path):
+    assert farthest(tmp_path, tie(0, 0)) is None
+
+
 # Wide metal
 
 def lines(layer, width, space, run, other_width=0.2):
@@ -119,6 +152,40 @@ def test_closest_first_in_either_order(tmp_path, spaces):
     assert [round(violation.value_um, 2) for violation in wide] == [0.20, 0.23]
 
 
+def test_two_wide_lines_too_close_are_found(tmp_path):
+    layer = rules.METALS["Metal5"]
+    _, wide = rules.check(draw(tmp_path, [(layer, 0, 0, 12, 12), (layer, 12.5, 0, 24.5, 12)]))
+    assert wide and wide[0].value_um == pytest.approx(0.5, abs=0.002)
+
+
+# Wide-metal margin
+
+def spacing_of(tmp_path, shapes, rule):
+    layout, top = rules.read(draw(tmp_path, shapes))
+    return next(spacing for spacing in rules.wide_metal_spacings(layout, top) if spacing.rule == rule)
+
+
+def test_wide_metal_margin_of_known_answer(tmp_path):
+    found = spacing_of(tmp_path, lines(rules.METALS["Metal2"], 0.5, 0.30, 5),
+                       "Metal2 space beside lines wider than 0.39 um")
+    assert found.closest_um == pytest.approx(0.30, abs=0.002)
+    assert found.margin_um == pytest.approx(0.06, abs=0.002)
+
+
+@pytest.mark.parametrize("spaces", [(0.30, 0.45), (0.45, 0.30)])
+def test_wide_metal_margin_takes_the_closest_in_either_order(tmp_path, spaces):
+    layer = rules.METALS["Metal2"]
+    shapes = [(layer, 0, 0, 5, 0.5), (layer, 0, 0.5 + spaces[0], 5, 0.8 + spaces[0]),
+              (layer, 0, -spaces[1] - 0.3, 5, -spaces[1])]
+    found = spacing_of(tmp_path, shapes, "Metal2 space beside lines wider than 0.39 um")
+    assert found.margin_um == pytest.approx(0.06, abs=0.002)
+
+
+def test_wide_line_alone_has_no_closest_space(tmp_path):
+    found = spacing_of(tmp_path, [(rules.METALS["Metal2"], 0, 0, 5, 0.5)], "Metal2 space beside lines wider than 0.39 um")
+    assert found.wide_lines and found.closest_um is None and found.margin_um is None
+
+
 # Inputs
 
 def test_missing_file_fails(tmp_path):
@@ -140,6 +207,8 @@ def test_layout_with_nothing_to_check_fails(tmp_path):
 
 def test_command_exit_codes(tmp_path, capsys):
     assert rules.main([str(draw(tmp_path, tie(0, 0) + nplus(15, 0), "clean.gds"))]) == 0
-    assert "lu_b_violations = 0" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "lu_b_violations = 0" in out and "lu_b_margin_um = 4.00" in out
+    assert "wide_metal_margin_um = none" in out
     assert rules.main([str(draw(tmp_path, tie(0, 0) + nplus(25, 0), "bad.gds"))]) == 1
     assert rules.main([str(tmp_path / "none.gds")]) == 2
