@@ -16,9 +16,11 @@ generated:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ladder_core.py
 
-# LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck
+# LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck, and the
+# antennas, which the sign-off does not check: the kit's antenna deck and our own ratios
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/ladder_core.gds
+	$(PYTHON) layout/antenna.py build/gds/ladder_core.gds --folder build/antenna
 
 # The layout picture of the datasheet
 snapshot: layout
