@@ -12,11 +12,21 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, filterbench, measure, spice
+from . import benches, filterbench, measure, spice, specification
 
 ROOT = spice.ROOT
 REPORT = ROOT / "doc/crossings.rst"
 MISMATCH_SEEDS = range(1, 11)
+
+# The ranges held over, and the extreme corners whose MOS and passives are crossed
+HELD = specification.row("cutoff_held")
+SLOW, FAST = spice.CORNERS["slow_cold"], spice.CORNERS["fast_hot"]
+
+
+def bounds(name):
+    """(least, greatest) of a row of the specification, None where open."""
+    found = specification.row(name)
+    return found.least, found.greatest
 
 
 @dataclass(frozen=True)
@@ -31,12 +41,15 @@ class Crossing:
         return spice.header("typical", self.vdd, self.temp, seed, self.process, self.passives)
 
 
+COLD, HOT = min(HELD.values("temp")), max(HELD.values("temp"))
+LOW, HIGH = min(HELD.values("vdd")), max(HELD.values("vdd"))
 CROSSINGS = [
-    Crossing("slow MOS, wcs passives, cold, 1.08 V", "ss", "wcs", -20, 1.08),
-    Crossing("fast MOS, bcs passives, hot, 1.08 V", "ff", "bcs", 85, 1.08),
+    Crossing(f"slow MOS, {SLOW['passives']} passives, cold, {LOW:g} V", SLOW["process"], SLOW["passives"], COLD, LOW),
+    Crossing(f"fast MOS, {FAST['passives']} passives, hot, {LOW:g} V", FAST["process"], FAST["passives"], HOT, LOW),
 ] + [
-    Crossing(f"{mos} MOS, {passives} passives, {temp} C, {vdd} V", mos, passives, temp, vdd)
-    for mos, passives in (("ss", "bcs"), ("ff", "wcs")) for temp in (-20, 85) for vdd in (1.08, 1.32)
+    Crossing(f"{mos} MOS, {passives} passives, {temp:g} C, {vdd:g} V", mos, passives, temp, vdd)
+    for mos, passives in ((SLOW["process"], FAST["passives"]), (FAST["process"], SLOW["passives"]))
+    for temp in (COLD, HOT) for vdd in (LOW, HIGH)
 ]
 
 
@@ -50,22 +63,25 @@ class Bench:
     worst: dict = field(default_factory=dict)  # figure printed more than once: min or max
 
 
+# Rows of the specification where a bench stands for one, working bounds elsewhere
 BENCHES = [
-    Bench("bias_gen", "benches/blocks/bias_startup.sp", {"settle_us": (None, 50), "vcm_final": (0.35, 1.0)}),
-    Bench("trim_dac", "benches/blocks/dac_law.sp", {"saturation_margin_v_31": (0, None), "ratio_0_16": (None, 0.75),
-                                                   "ratio_31_16": (1.25, None)}),
+    Bench("bias_gen", "benches/blocks/bias_startup.sp", {"settle_us": bounds("startup"), "vcm_final": (0.35, 1.0)}),
+    Bench("trim_dac", "benches/blocks/dac_law.sp", {"saturation_margin_v_31": (0, None),
+                                                   "ratio_0_16": bounds("trim_range_low"),
+                                                   "ratio_31_16": bounds("trim_range_high")}),
     Bench("vcm_gen", "benches/blocks/vcm_char.sp", {"input_tail_margin_min": (0, None), "loop_tail_margin_min": (0, None)}),
-    Bench("gm_cell, gm_input at code 0", "benches/cell.sp", {"gm_cell_gain": (100, None)},
+    Bench("gm_cell, gm_input at code 0", "benches/cell.sp", {"gm_cell_gain": bounds("cell_gain")},
           top=True, params=("code=0",)),
-    Bench("gm_cell, gm_input at code 31", "benches/cell.sp", {"gm_cell_gain": (100, None)},
+    Bench("gm_cell, gm_input at code 31", "benches/cell.sp", {"gm_cell_gain": bounds("cell_gain")},
           top=True, params=("code=31",)),
-    Bench("cmfb_amp loops at code 31", "benches/cmfb.sp", {"phase_margin_deg": (55, None)}, top=True,
+    Bench("cmfb_amp loops at code 31", "benches/cmfb.sp", {"phase_margin_deg": bounds("cmfb_phase_margin")}, top=True,
           params=("code=31",), worst={"phase_margin_deg": min}),
-    Bench("ladder_core", "benches/core.sp", {"f3db_mhz": (0.7, 1.4)}, top=True),
+    Bench("ladder_core", "benches/core.sp", {"f3db_mhz": bounds("lowpass")}, top=True),
 ]
 
-# The whole filter: trim at 27 C and 1.2 V with the crossing's models, then the code held there
-FILTER_LIMITS = {"cutoff_error_pct": (None, 10), "ripple_db": (None, 1), "attenuation_3mhz_db": (26, None)}
+# The whole filter: production trim with the crossing's models, then the code held there
+FILTER_LIMITS = {"cutoff_error_pct": bounds("cutoff_held"), "ripple_db": bounds("ripple"),
+                 "attenuation_3mhz_db": bounds("attenuation_3mhz")}
 
 
 def judge(figures, limits):
@@ -118,7 +134,7 @@ def tasks(build):
         for number, bench in enumerate(BENCHES):
             found.append(("block", bench, crossing, None, build / f"x{index}" / f"b{number}"))
         found.append(("filter", "channel_filter (trim, then held)", crossing, None, build / f"x{index}" / "filter"))
-    hot = Crossing("slow_cold models, 85 C, 1.08 V", "ss", "wcs", 85, 1.08)
+    hot = Crossing(f"slow_cold models, {HOT:g} C, {LOW:g} V", SLOW["process"], SLOW["passives"], HOT, LOW)
     for seed in MISMATCH_SEEDS:
         found.append(("filter", f"channel_filter, mismatch seed {seed}", hot, seed, build / f"seed{seed}"))
     return found
@@ -151,12 +167,14 @@ def report(results, seconds, workers):
         f"Each block's shortest bench was run once at the crossings below, on the extracted core where a bench "
         "holds it and on the schematics of the other blocks, from commit "
         f"{commit()}, on {datetime.date.today().isoformat()}, in {seconds / 60:.1f} minutes on {workers} workers. "
-        "The whole filter was trimmed at 27 C and 1.2 V with the crossing's models and measured with that code "
-        "held at the crossing, and ten mismatch samples of the same trim bench ran with slow_cold's models at "
-        "85 C and 1.08 V. None of these runs is part of the sign-off. Each run is judged by the limits in "
-        "geoladder/crossings.py: the sign-off's own rows where the bench stands for one (cell_gain, "
-        "cutoff_held, ripple, attenuation_3mhz, cmfb_phase_margin, lowpass), and working bounds for the "
-        "bias, DAC and vcm benches. The other figures are shown as printed.",
+        f"The whole filter was trimmed at {filterbench.TRIM_TEMP:g} C and {filterbench.TRIM_VDD:g} V with the "
+        "crossing's models and measured with that code held at the crossing, and "
+        f"{len(MISMATCH_SEEDS)} mismatch samples of the same trim bench ran with slow_cold's models at "
+        f"{HOT:g} C and {LOW:g} V. None of these runs is part of the sign-off. Each run is judged by the limits "
+        "of the sign-off's own rows, read from signoff/channel_filter.toml and its locked limits, where the "
+        "bench stands for one (startup, trim_range_low, trim_range_high, cell_gain, cmfb_phase_margin, lowpass, "
+        "cutoff_held, ripple, attenuation_3mhz), and by the working bounds of geoladder/crossings.py for the "
+        "rest of the bias, DAC and vcm benches. The other figures are shown as printed.",
         "",
         f"{len(results)} runs, {len(misses)} with a miss or a failed run.",
         "",

@@ -5,13 +5,15 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice
+from . import spice, specification
 from .measure import MeasurementError, print_figures, read_wrdata
 from .trim import bits
 
 ROOT = spice.ROOT
-TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
+# The production trim's conditions, those of the cutoff_trimmed row
+_trimmed = specification.row("cutoff_trimmed")
+TRIM_TEMP, TRIM_VDD = _trimmed.values("temp")[0], _trimmed.values("vdd")[0]
 
 
 class Conditions:

@@ -7,15 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import specification
+
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ("ladder_core", "bias_gen", "trim_dac", "vcm_gen")
 EXTRACTED_CORE = ROOT / "build/extracted/ladder_core.spice"
 
-CORNERS = {
-    "typical": {"process": "tt", "vdd": 1.2, "temp": 27, "passives": "typ"},
-    "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -20, "passives": "wcs"},
-    "fast_hot": {"process": "ff", "vdd": 1.32, "temp": 85, "passives": "bcs"},
-}
+CORNERS = specification.corners()
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open input file|no such command|Undefined parameter|is not a valid .* line|"
