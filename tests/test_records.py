@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from geoladder import records
+from geoladder.records import readings, report, runs, settings
 from geoladder.measure import MeasurementError
-from geoladder.records import Limit, Result, Task
+from geoladder.records.runs import Result, Task
+from geoladder.records.settings import Limit
 from geoladder.trim import CODES
 
 BAND = 10 ** (np.arange(61) / 20) * 1e3
@@ -27,7 +28,7 @@ def noise_log(input_total, output_total):
 # Noise totals from the log
 
 def test_noise_totals_reads_both():
-    assert records.noise_totals(noise_log(1.1e-4, 4.6e-5)) == (pytest.approx(1.1e-4), pytest.approx(4.6e-5))
+    assert readings.noise_totals(noise_log(1.1e-4, 4.6e-5)) == (pytest.approx(1.1e-4), pytest.approx(4.6e-5))
 
 
 @pytest.mark.parametrize("log, words", [
@@ -40,36 +41,36 @@ def test_noise_totals_reads_both():
 ])
 def test_noise_totals_rejects_missing_or_garbled(log, words):
     with pytest.raises(MeasurementError, match=words):
-        records.noise_totals(log)
+        readings.noise_totals(log)
 
 
 # Noise integrals
 
 def test_band_rms_of_white_noise():
     density = np.full(BAND.size, 10e-9)
-    assert records.band_rms(BAND, density) == pytest.approx(10e-9 * math.sqrt(1e6 - 1e3), rel=1e-9)
+    assert readings.band_rms(BAND, density) == pytest.approx(10e-9 * math.sqrt(1e6 - 1e3), rel=1e-9)
 
 
 def test_band_rms_of_flicker_noise_is_exact():
     density = 300e-9 * np.sqrt(1e3 / BAND)
     expected = 300e-9 * math.sqrt(1e3 * math.log(1e3))
-    assert records.band_rms(BAND, density) == pytest.approx(expected, rel=1e-9)
-    assert records.band_rms(BAND[::5], density[::5]) == pytest.approx(expected, rel=1e-9)
+    assert readings.band_rms(BAND, density) == pytest.approx(expected, rel=1e-9)
+    assert readings.band_rms(BAND[::5], density[::5]) == pytest.approx(expected, rel=1e-9)
 
 
 def test_band_rms_rejects_bad_input():
     with pytest.raises(MeasurementError, match="positive"):
-        records.band_rms(BAND, np.zeros(BAND.size))
+        readings.band_rms(BAND, np.zeros(BAND.size))
     with pytest.raises(MeasurementError):
-        records.band_rms(BAND, np.ones(BAND.size - 1))
+        readings.band_rms(BAND, np.ones(BAND.size - 1))
     with pytest.raises(MeasurementError, match="strictly increasing"):
-        records.band_rms(BAND[::-1], np.ones(BAND.size))
+        readings.band_rms(BAND[::-1], np.ones(BAND.size))
 
 
 def test_ngspice_input_total_equals_the_integral_at_constant_gain():
     output = 300e-9 * np.sqrt(1e3 / BAND) + 20e-9
-    assert records.ngspice_input_total(BAND, output / 0.5, output) == pytest.approx(
-        records.band_rms(BAND, output / 0.5), rel=1e-9)
+    assert readings.ngspice_input_total(BAND, output / 0.5, output) == pytest.approx(
+        readings.band_rms(BAND, output / 0.5), rel=1e-9)
 
 
 def test_ngspice_input_total_refers_the_step_start_through_the_far_gain():
@@ -78,17 +79,17 @@ def test_ngspice_input_total_refers_the_step_start_through_the_far_gain():
     freq = np.array([1e3, 2e3])
     output = np.ones(2)
     gain = np.array([1.0, 0.5])
-    assert records.ngspice_input_total(freq, output / gain, output) == pytest.approx(2 * math.sqrt(1e3))
-    assert records.band_rms(freq, output / gain) == pytest.approx(math.sqrt(1e3 * 7 / 3))
+    assert readings.ngspice_input_total(freq, output / gain, output) == pytest.approx(2 * math.sqrt(1e3))
+    assert readings.band_rms(freq, output / gain) == pytest.approx(math.sqrt(1e3 * 7 / 3))
 
 
 def test_density_at_interpolates_in_log_log():
     density = 300e-9 * np.sqrt(1e3 / BAND)
-    assert records.density_at(BAND, density, 3.7e4) == pytest.approx(300e-9 * math.sqrt(1e3 / 3.7e4), rel=1e-9)
+    assert readings.density_at(BAND, density, 3.7e4) == pytest.approx(300e-9 * math.sqrt(1e3 / 3.7e4), rel=1e-9)
     with pytest.raises(MeasurementError, match="outside the noise sweep"):
-        records.density_at(BAND, density, 2e6)
+        readings.density_at(BAND, density, 2e6)
     with pytest.raises(MeasurementError, match="positive"):
-        records.density_at(BAND, -density, 1e4)
+        readings.density_at(BAND, -density, 1e4)
 
 
 def write_noise(folder, gain=0.4):
@@ -101,33 +102,33 @@ def write_noise(folder, gain=0.4):
 
 def test_noise_reading_known_answer(tmp_path):
     inputs, output = write_noise(tmp_path)
-    log = noise_log(records.ngspice_input_total(BAND, inputs, output), records.band_rms(BAND, output))
-    reading = records.noise_reading(tmp_path, "noise", log)
-    assert reading["input_uvrms"] == pytest.approx(records.ngspice_input_total(BAND, inputs, output) * 1e6, rel=1e-6)
-    assert reading["input_density_uvrms"] == pytest.approx(records.band_rms(BAND, inputs) * 1e6, rel=1e-6)
+    log = noise_log(readings.ngspice_input_total(BAND, inputs, output), readings.band_rms(BAND, output))
+    reading = readings.noise_reading(tmp_path, "noise", log)
+    assert reading["input_uvrms"] == pytest.approx(readings.ngspice_input_total(BAND, inputs, output) * 1e6, rel=1e-6)
+    assert reading["input_density_uvrms"] == pytest.approx(readings.band_rms(BAND, inputs) * 1e6, rel=1e-6)
     assert reading["input_density_uvrms"] < reading["input_uvrms"]
-    assert reading["output_uvrms"] == pytest.approx(records.band_rms(BAND, output) * 1e6, rel=1e-6)
+    assert reading["output_uvrms"] == pytest.approx(readings.band_rms(BAND, output) * 1e6, rel=1e-6)
     assert reading["input_spots_nv"][0] == pytest.approx(340 / 0.4, rel=1e-3)
     assert reading["output_spots_nv"][0] == pytest.approx(340, rel=1e-3)
 
 
 def test_noise_reading_catches_a_misread_density(tmp_path):
     inputs, output = write_noise(tmp_path)
-    total = records.band_rms(BAND, output)
+    total = readings.band_rms(BAND, output)
     with pytest.raises(MeasurementError, match="output densities integrate"):
-        records.noise_reading(tmp_path, "noise", noise_log(records.ngspice_input_total(BAND, inputs, output),
+        readings.noise_reading(tmp_path, "noise", noise_log(readings.ngspice_input_total(BAND, inputs, output),
                                                            2 * total))
     write_columns(tmp_path / "noise_density.txt", BAND, output, inputs)
     with pytest.raises(MeasurementError, match="integrate"):
-        records.noise_reading(tmp_path, "noise", noise_log(records.ngspice_input_total(BAND, inputs, output), total))
+        readings.noise_reading(tmp_path, "noise", noise_log(readings.ngspice_input_total(BAND, inputs, output), total))
 
 
 def test_noise_reading_rejects_a_missing_file_or_another_band(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
-        records.noise_reading(tmp_path, "noise", noise_log(1e-4, 1e-5))
+        readings.noise_reading(tmp_path, "noise", noise_log(1e-4, 1e-5))
     write_columns(tmp_path / "noise_density.txt", BAND[:-1], np.ones(60), np.ones(60))
     with pytest.raises(MeasurementError, match="not over the band"):
-        records.noise_reading(tmp_path, "noise", noise_log(1e-4, 1e-5))
+        readings.noise_reading(tmp_path, "noise", noise_log(1e-4, 1e-5))
 
 
 # Cutoff sweeps
@@ -144,7 +145,7 @@ def write_sweep(folder, cases, law=cutoff_law):
 
 def test_sweep_reading_known_cutoffs(tmp_path, cases):
     write_sweep(tmp_path, cases)
-    reading = records.sweep_reading(tmp_path)
+    reading = readings.sweep_reading(tmp_path)
     assert reading["cutoffs_hz"] == pytest.approx([cutoff_law(code) for code in range(32)], rel=2e-3)
     assert reading["ripples_db"] == pytest.approx([0.5] * 32, abs=0.04)
 
@@ -153,45 +154,45 @@ def test_sweep_reading_rejects_a_missing_or_garbled_code(tmp_path, cases):
     write_sweep(tmp_path, cases)
     (tmp_path / "dac17.txt").unlink()
     with pytest.raises(MeasurementError, match="dac17.txt: no such file"):
-        records.sweep_reading(tmp_path)
+        readings.sweep_reading(tmp_path)
     freq = cases.sweep(10e3, 3e6, 40)
     write_columns(tmp_path / "dac17.txt", freq, np.full(freq.size, -6.0))
     with pytest.raises(MeasurementError, match="dac17.txt: the gain never falls"):
-        records.sweep_reading(tmp_path)
+        readings.sweep_reading(tmp_path)
 
 
 def test_nearest_code_from_either_side():
     low = [cutoff_law(code) for code in range(32)]
-    code = records.nearest_code(low)
+    code = readings.nearest_code(low)
     assert code == int(np.argmin(np.abs(np.array(low) - 1e6)))
     below = [0.5e6 + 0.01e6 * code for code in range(32)]
     below[20] = 0.995e6
     below[21:] = [1.02e6 + 0.01e6 * step for step in range(11)]
-    assert records.nearest_code(below) == 20
+    assert readings.nearest_code(below) == 20
     above = list(below)
     above[20], above[21] = 0.97e6, 1.004e6
-    assert records.nearest_code(above) == 21
+    assert readings.nearest_code(above) == 21
 
 
 def test_nearest_code_takes_the_lower_code_on_a_tie_and_rejects_short_sweeps():
     cutoffs = [0.5e6 + 0.04e6 * code for code in range(32)]
     cutoffs[12], cutoffs[13] = 0.99e6, 1.01e6
-    assert records.nearest_code(cutoffs) == 12
+    assert readings.nearest_code(cutoffs) == 12
     with pytest.raises(MeasurementError, match="32 positive cutoffs"):
-        records.nearest_code(cutoffs[:31])
+        readings.nearest_code(cutoffs[:31])
     with pytest.raises(MeasurementError, match="32 positive cutoffs"):
-        records.nearest_code(cutoffs[:31] + [math.nan])
+        readings.nearest_code(cutoffs[:31] + [math.nan])
 
 
 def test_held_codes_reads_each_corner_at_the_trim_conditions():
     law = {"cutoffs_hz": [cutoff_law(code) for code in range(32)], "ripples_db": [0.5] * 32}
     shifted = {"cutoffs_hz": [cutoff_law(code) * 1.1 for code in range(32)], "ripples_db": [0.5] * 32}
     sweeps = {("typical", 27, 1.2): law, ("fast_hot", 27, 1.2): shifted, ("fast_hot", 85, 1.08): law}
-    codes = records.held_codes(sweeps)
-    assert codes["typical"] == records.nearest_code(law["cutoffs_hz"])
-    assert codes["fast_hot"] == records.nearest_code(shifted["cutoffs_hz"]) < codes["typical"]
+    codes = readings.held_codes(sweeps)
+    assert codes["typical"] == readings.nearest_code(law["cutoffs_hz"])
+    assert codes["fast_hot"] == readings.nearest_code(shifted["cutoffs_hz"]) < codes["typical"]
     with pytest.raises(MeasurementError, match="slow_cold has no sweep at 27 C"):
-        records.held_codes({**sweeps, ("slow_cold", 85, 1.08): law})
+        readings.held_codes({**sweeps, ("slow_cold", 85, 1.08): law})
 
 
 # Mismatch statistics
@@ -206,7 +207,7 @@ def samples_of(figure, values):
 
 
 def test_statistics_known_answer():
-    found = records.statistics(samples_of("ripple_db", [0.5, 0.6, 0.7, 1.2]), RIPPLE)
+    found = readings.statistics(samples_of("ripple_db", [0.5, 0.6, 0.7, 1.2]), RIPPLE)
     assert found["mean"] == pytest.approx(0.75)
     assert found["sigma"] == pytest.approx(np.std([0.5, 0.6, 0.7, 1.2], ddof=1))
     assert (found["worst"], found["worst_seed"], found["met"]) == (1.2, 4, 3)
@@ -222,18 +223,18 @@ def test_statistics_known_answer():
     (HELD, [-4.0, 7.0], 7.0),
 ])
 def test_statistics_takes_the_worst_on_the_limit_side_in_either_order(limit, values, worst):
-    found = records.statistics(samples_of(limit.figure, values), limit)
+    found = readings.statistics(samples_of(limit.figure, values), limit)
     assert found["worst"] == worst
     assert found["worst_seed"] == values.index(worst) + 1
 
 
 def test_statistics_rejects_missing_or_garbled_samples():
     with pytest.raises(MeasurementError, match="at least two"):
-        records.statistics(samples_of("ripple_db", [0.5]), RIPPLE)
+        readings.statistics(samples_of("ripple_db", [0.5]), RIPPLE)
     with pytest.raises(MeasurementError, match="has no ripple_db"):
-        records.statistics({1: {"ripple_db": 0.5}, 2: {"code": 3}}, RIPPLE)
+        readings.statistics({1: {"ripple_db": 0.5}, 2: {"code": 3}}, RIPPLE)
     with pytest.raises(MeasurementError, match="NaN"):
-        records.statistics(samples_of("ripple_db", [0.5, math.nan]), RIPPLE)
+        readings.statistics(samples_of("ripple_db", [0.5, math.nan]), RIPPLE)
 
 
 def test_limits_judge_both_sides_and_magnitudes():
@@ -251,27 +252,27 @@ def figures(**changes):
 
 
 def test_sample_figures_keeps_the_sign_of_the_errors():
-    found = records.sample_figures(figures(trim_cutoff_mhz=1.02, f3db_mhz=0.95))
+    found = readings.sample_figures(figures(trim_cutoff_mhz=1.02, f3db_mhz=0.95))
     assert found["trim_error_pct"] == pytest.approx(2.0)
     assert found["held_error_pct"] == pytest.approx(-5.0)
     with pytest.raises(MeasurementError, match="no f3db_mhz"):
-        records.sample_figures({key: value for key, value in figures().items() if key != "f3db_mhz"})
+        readings.sample_figures({key: value for key, value in figures().items() if key != "f3db_mhz"})
 
 
 def test_sample_misses_lists_each_row():
-    assert records.sample_misses(records.sample_figures(figures())) == []
-    misses = records.sample_misses(records.sample_figures(figures(trim_cutoff_mhz=0.965, f3db_mhz=0.89,
+    assert readings.sample_misses(readings.sample_figures(figures())) == []
+    misses = readings.sample_misses(readings.sample_figures(figures(trim_cutoff_mhz=0.965, f3db_mhz=0.89,
                                                                   ripple_db=1.1, attenuation_3mhz_db=25)))
     assert [miss.split()[0] for miss in misses] == ["trim_error_pct", "held_error_pct", "ripple_db",
                                                     "attenuation_3mhz_db"]
     with pytest.raises(MeasurementError, match="no ripple_db"):
-        records.sample_misses({"trim_error_pct": 1, "held_error_pct": 1})
+        readings.sample_misses({"trim_error_pct": 1, "held_error_pct": 1})
 
 
 # Report
 
 def test_list_table_layout():
-    text = records.list_table(["A", "B"], [[1, "x"], [2, "y"]])
+    text = report.list_table(["A", "B"], [[1, "x"], [2, "y"]])
     assert text.splitlines() == [".. list-table::", "   :header-rows: 1", "", "   * - A", "     - B", "   * - 1",
                                  "     - x", "   * - 2", "     - y"]
 
@@ -279,27 +280,27 @@ def test_list_table_layout():
 @pytest.mark.parametrize("rows", [[[1]], [[1, 2, 3]], [[1, "two\nlines"]], [[1, " "]]])
 def test_list_table_rejects_garbled_rows(rows):
     with pytest.raises(ValueError):
-        records.list_table(["A", "B"], rows)
+        report.list_table(["A", "B"], rows)
 
 
 def test_run_description():
-    assert records.run_description("34a05c7\n", "") == "``make records`` at commit 34a05c7"
-    assert records.run_description("34a05c7", " M Makefile\n") == "``make records`` at commit 34a05c7 with local changes"
+    assert report.run_description("34a05c7\n", "") == "``make records`` at commit 34a05c7"
+    assert report.run_description("34a05c7", " M Makefile\n") == "``make records`` at commit 34a05c7 with local changes"
     with pytest.raises(ValueError):
-        records.run_description("fatal: not a git repository", "")
+        report.run_description("fatal: not a git repository", "")
 
 
 def sample_result(seed, error=None, **changes):
     task = Task("mismatch", "sample", (seed,), Path("build"), {"seed": seed})
     if error:
         return Result(task, error=error)
-    return Result(task, records.sample_figures(figures(**changes)), cpu_seconds=60)
+    return Result(task, readings.sample_figures(figures(**changes)), cpu_seconds=60)
 
 
 def test_mismatch_section_lists_every_miss_and_failure_by_seed():
     results = [sample_result(1), sample_result(2, f3db_mhz=0.88), sample_result(3, error="ngspice failed"),
                sample_result(4, ripple_db=0.61)]
-    text = records.mismatch_section(results, "plots", 4)
+    text = report.mismatch_section(results, "plots", 4)
     assert "2 of 4 samples miss" in text
     table = text[text.index("2 of 4 samples miss"):]
     assert "   * - 2" in table and "held_error_pct -12.000 %" in table
@@ -319,7 +320,7 @@ def thd_results(at_row_dbc):
 
 
 def test_thd_section_names_points_above_the_limit_and_failed_runs():
-    text = records.thd_section(thd_results(-50.8), "plots")
+    text = report.thd_section(thd_results(-50.8), "plots")
     assert "THD is -50.8 dBc in the typical set, which meets it." in text
     assert "Away from that point these exceed -40 dBc: typical at 400 mVppd and 200 kHz (-38.5 dBc)." in text
     assert "These points did not run: typical at 50 mVppd and 200 kHz." in text
@@ -327,34 +328,34 @@ def test_thd_section_names_points_above_the_limit_and_failed_runs():
 
 
 def test_thd_section_says_when_the_specification_point_misses():
-    text = records.thd_section(thd_results(-39.5), "plots")
+    text = report.thd_section(thd_results(-39.5), "plots")
     assert "THD is -39.5 dBc in the typical set, so the typical set misses it." in text
 
 
 def test_follow_ups_of_a_failed_trim_are_reported_not_dropped():
     trim = Task("thd", "trim", ("fast_cold",), Path("build/thd/fast_cold/trim"),
                 {"corner": "fast_hot", "temp": -20, "set": "fast_cold", "follow": ("thd",)})
-    ready, skipped = records.follow_ups(Result(trim, error="the cutoff does not rise"))
-    assert ready == [] and len(skipped) == len(records.THD_AMPLITUDES_MVPPD)
+    ready, skipped = runs.follow_ups(Result(trim, error="the cutoff does not rise"))
+    assert ready == [] and len(skipped) == len(settings.THD_AMPLITUDES_MVPPD)
     assert all("the cutoff does not rise" in one.error for one in skipped)
-    ready, skipped = records.follow_ups(Result(trim, {"code": 7}))
+    ready, skipped = runs.follow_ups(Result(trim, {"code": 7}))
     assert skipped == [] and {task.settings["code"] for task in ready} == {7}
-    assert sorted(task.key[1] for task in ready) == list(records.THD_AMPLITUDES_MVPPD)
+    assert sorted(task.key[1] for task in ready) == list(settings.THD_AMPLITUDES_MVPPD)
 
 
 def test_a_trim_feeds_the_model_points_as_well():
     trim = Task("thd", "trim", ("typical",), Path("build/thd/typical/trim"),
                 {"corner": "typical", "temp": 27, "set": "typical", "follow": ("thd", "model")})
-    ready, skipped = records.follow_ups(Result(trim, {"code": 17}))
+    ready, skipped = runs.follow_ups(Result(trim, {"code": 17}))
     kinds = [task.kind for task in ready]
     assert skipped == [] and kinds.count("model_thd") == 1 and kinds.count("thd") == 8
     assert ready[0].folder == Path("build/model/thd_typical") and ready[0].settings["code"] == 17
-    ready, skipped = records.follow_ups(Result(trim, error="no operating point"))
+    ready, skipped = runs.follow_ups(Result(trim, error="no operating point"))
     assert ready == [] and len(skipped) == 9
 
 
 def test_typical_thd_points_hold_the_common_point_once():
-    points = records.thd_points("typical")
+    points = settings.thd_points("typical")
     assert len(points) == len(set(points)) == 8
     assert (200, 200) in points
 
@@ -371,7 +372,7 @@ def test_model_errors_known_answer():
     transistors = np.linspace(0.7e6, 1.3e6, CODES)
     model = transistors * (1 - 0.003)
     model[5] = transistors[5] * 1.02
-    errors, worst = records.model_errors(model, transistors)
+    errors, worst = readings.model_errors(model, transistors)
     assert errors[0] == pytest.approx(-0.3)
     assert errors[5] == pytest.approx(2.0)
     assert worst == 5
@@ -383,7 +384,7 @@ def test_model_errors_worst_by_magnitude_in_both_orders(first, second, expected)
     model = transistors.copy()
     model[3] = 1e6 * (1 + first / 100)
     model[9] = 1e6 * (1 + second / 100)
-    errors, worst = records.model_errors(model, transistors)
+    errors, worst = readings.model_errors(model, transistors)
     assert worst == expected
     assert errors[worst] == pytest.approx(-2.5)
 
@@ -392,20 +393,20 @@ def test_model_errors_worst_by_magnitude_in_both_orders(first, second, expected)
                                    np.r_[np.full(CODES - 1, 1e6), -1e6]])
 def test_model_errors_refuse_bad_sweeps(model):
     with pytest.raises(MeasurementError):
-        records.model_errors(model, np.full(CODES, 1e6))
+        readings.model_errors(model, np.full(CODES, 1e6))
     with pytest.raises(MeasurementError):
-        records.model_errors(np.full(CODES, 1e6), model)
+        readings.model_errors(np.full(CODES, 1e6), model)
 
 
 def test_dac_sweep_analysis_is_the_dac_decks_own(tmp_path):
-    analysis = records.dac_sweep_analysis()
+    analysis = readings.dac_sweep_analysis()
     assert "save v(outp) v(outn)" in analysis and "wrdata dac{$&k}.txt" in analysis
     (tmp_path / "plain.sp").write_text("* no control\n.end\n")
     with pytest.raises(ValueError):
-        records.dac_sweep_analysis(tmp_path / "plain.sp")
+        readings.dac_sweep_analysis(tmp_path / "plain.sp")
 
 
 def test_failures_give_run_folders_relative_to_the_repository():
     task = Task("cutoff", "sweep", ("typical", -20, 1.2), Path("build/records/cutoff/x"))
-    text = records.failures([Result(task, error=f"{records.ROOT}/build/records/cutoff/x/sweep.sp: ngspice failed")])
-    assert "``build/records/cutoff/x/sweep.sp: ngspice failed``" in text and str(records.ROOT) not in text
+    text = report.failures([Result(task, error=f"{settings.ROOT}/build/records/cutoff/x/sweep.sp: ngspice failed")])
+    assert "``build/records/cutoff/x/sweep.sp: ngspice failed``" in text and str(settings.ROOT) not in text
