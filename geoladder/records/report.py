@@ -378,7 +378,7 @@ def report(results, only, seeds, workers, wall, cpu, run, plots="plots"):
         "",
         "These records are too long for the sign-off. The first four simulate the whole channel_filter on "
         f"transistors in ngspice, one thread a run, with {NETLIST}, and the last runs the behavioural model "
-        "beside them. They were made by {run}, in {wall / 60:.1f} minutes of wall time and "
+        f"beside them. They were made by {run}, in {wall / 60:.1f} minutes of wall time and "
         f"{cpu / 3600:.2f} CPU-hours on {workers} workers. The models of each corner are the sign-off's:",
         "",
         list_table(["Corner", "MOS", "Passives", "Temp (C)", "Supply (V)"], corners),
