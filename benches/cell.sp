@@ -5,8 +5,7 @@
 .include ../cells/cmfb_amp.spice
 
 .param code=16
-.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
+.include trim_bits.spice
 
 Vdd vdd 0 {vdd}
 Vtrim0 trim0 0 {vdd*bit0}

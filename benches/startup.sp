@@ -2,8 +2,7 @@
 * The post checks each record against the intended operating point, not only against its own end.
 .include filter_load.spice
 .param code=16 ramp=1u
-.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
+.include trim_bits.spice
 
 * supply and trim register ramp together
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import spice, specification
 from .measure import MeasurementError, print_figures, read_wrdata
-from .trim import bits
+from .trim import BITS, check_code
 
 ROOT = spice.ROOT
 
@@ -73,10 +73,13 @@ def run_bench(figures, args, folder=None):
 def deck(conditions, code, analysis, sine=(0, 1), options=""):
     """The testbench of benches/filter_load.spice at one trim code, with a .control body, an optional sine (peak V, Hz)
     and option cards."""
-    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits(code)))
+    code = check_code(code)
+    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*bit{index}}}" for index in range(BITS))
     return f"""* channel_filter at trim code {code}
 {conditions.header}{conditions.netlist}.include "{ROOT}/benches/filter_load.spice"
 .param sine_volts={sine[0]:g} sine_hz={sine[1]:g}
+.param code={code}
+.include "{ROOT}/benches/trim_bits.spice"
 
 Vdd vdd 0 {{vdd}}
 {trims}

@@ -4,6 +4,7 @@ bias and vcm start-up after a supply ramp
 .include ../../cells/vcm_gen.spice
 .param code=31
 .param ramp=1u
+.include ../trim_bits.spice
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 XBIAS iref vdd 0 bias_gen
@@ -11,11 +12,11 @@ XDAC iref trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 tr
 XVCM ib8 vcm vdd 0 vcm_gen
 
 * Trim bits follow the supply
-et0 trim0 0 vdd 0 {floor(code/1) - 2*floor(code/2)}
-et1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
-et2 trim2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
-et3 trim3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
-et4 trim4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+et0 trim0 0 vdd 0 {bit0}
+et1 trim1 0 vdd 0 {bit1}
+et2 trim2 0 vdd 0 {bit2}
+et3 trim3 0 vdd 0 {bit3}
+et4 trim4 0 vdd 0 {bit4}
 
 * Cell bias diodes
 vl1 ib1 n1 0

@@ -2,17 +2,18 @@ trim DAC law over the 32 codes
 .include ../../cells/bias_gen.spice
 .include ../../cells/trim_dac.spice
 .param code=0
+.include ../trim_bits.spice
 
 vdd vdd 0 {vdd}
 XBIAS iref vdd 0 bias_gen
 XDAC iref trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 trim_dac
 
 * Trim bits
-vt0 trim0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vt1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vt2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vt3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vt0 trim0 0 {vdd*bit0}
+vt1 trim1 0 {vdd*bit1}
+vt2 trim2 0 {vdd*bit2}
+vt3 trim3 0 {vdd*bit3}
+vt4 trim4 0 {vdd*bit4}
 
 * Cell bias diodes
 vl1 ib1 n1 0
