@@ -35,9 +35,16 @@ signoff:
 
 test: generated layout rules pytest signoff
 
-# The filter at one corner: AC response at code 16, production trim, table and plot
+# The filter at one corner on the drawn and extracted core, or on the core's schematic with SCHEMATIC=1:
+# AC response at code 16, production trim, table and plot
+ifeq ($(SCHEMATIC),1)
 typical:
+	$(PYTHON) -m geoladder.demo --corner $(CORNER) --schematic
+else
+typical: layout
+	signoff extract signoff/ladder_core.toml ladder_core
 	$(PYTHON) -m geoladder.demo --corner $(CORNER)
+endif
 
 # The datasheet's response over corners and codes, on the extracted core
 response: layout

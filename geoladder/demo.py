@@ -1,5 +1,5 @@
-"""The filter by hand: response at code 16 and production trim at one corner, or the datasheet's response
-over the corners and codes."""
+"""The filter by hand: response at code 16 and production trim at one corner, on the extracted core unless
+the schematic is asked for, or the datasheet's response over the corners and codes."""
 
 import argparse
 import sys
@@ -81,6 +81,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--datasheet", action="store_true",
                         help="every corner on the extracted core, into " + str(DATASHEET_PLOT.relative_to(spice.ROOT)))
+    parser.add_argument("--schematic", action="store_true",
+                        help="the core's schematic in place of the drawn and extracted core")
     args = parser.parse_args(argv)
     if args.datasheet:
         try:
@@ -89,10 +91,17 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
-    folder = args.folder or spice.ROOT / "build/demo" / args.corner
-    conditions = filterbench.Conditions.from_environment(args.corner, folder)
+    core = "schematic" if args.schematic else "extracted"
+    folder = args.folder or spice.ROOT / "build/demo" / f"{args.corner}-{core}"
+    if args.schematic:
+        netlist = ("the schematic of ladder_core (cells/ladder_core.spice), not the drawn core that the sign-off "
+                   "judges, with bias_gen, trim_dac and vcm_gen")
+    else:
+        netlist = ("the drawn ladder_core as extracted by signoff (build/extracted/ladder_core.spice), with bias_gen, "
+                   "trim_dac and vcm_gen on their schematics")
 
     try:
+        conditions = filterbench.Conditions.from_environment(args.corner, folder, extracted=not args.schematic)
         middle = filterbench.ac_response(conditions, 16, "code16")
         record = benches.trim(conditions)
         trimmed = filterbench.ac_response(conditions, record.code, "trimmed")
@@ -101,7 +110,7 @@ def main(argv=None):
         return 1
 
     rows = [("code 16", 16, *middle), (f"trimmed, code {record.code}", record.code, *trimmed)]
-    print(f"channel_filter, schematic, {args.corner} corner (hand run in {folder})")
+    print(f"channel_filter at the {args.corner} corner on {netlist} (hand run in {folder})")
     print("| Response | Code | Cutoff (MHz) | DC gain (dB) | Ripple (dB) | Attenuation at 3 MHz (dB) |")
     print("|---|---|---|---|---|---|")
     for label, code, freq, gain in rows:
@@ -111,7 +120,7 @@ def main(argv=None):
     print("Trim measurements (code, MHz): " + ", ".join(f"{code} {cutoff / 1e6:.4f}" for code, cutoff in record.measured))
 
     path = folder / f"response_{args.corner}.png"
-    plot({label: (freq, gain) for label, _, freq, gain in rows}, path, f"channel_filter, {args.corner}, schematic")
+    plot({label: (freq, gain) for label, _, freq, gain in rows}, path, f"channel_filter, {args.corner}, {core} core")
     print(f"plot: {path}")
     return 0
 
