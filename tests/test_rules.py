@@ -188,16 +188,18 @@ def test_wide_line_alone_has_no_closest_space(tmp_path):
 
 # Inputs
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("measure", [rules.check, rules.margins])
+def test_missing_file_fails(tmp_path, measure):
     with pytest.raises(rules.LayoutError):
-        rules.check(tmp_path / "none.gds")
+        measure(tmp_path / "none.gds")
 
 
-def test_garbled_file_fails(tmp_path):
+@pytest.mark.parametrize("measure", [rules.check, rules.margins])
+def test_garbled_file_fails(tmp_path, measure):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream at all")
     with pytest.raises(rules.LayoutError):
-        rules.check(path)
+        measure(path)
 
 
 def test_layout_with_nothing_to_check_fails(tmp_path):
