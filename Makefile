@@ -16,9 +16,11 @@ generated:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ladder_core.py
 
-# LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck
+# LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck, and the
+# antennas, which the sign-off does not check: the kit's antenna deck and our own ratios
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/ladder_core.gds
+	$(PYTHON) layout/antenna.py build/gds/ladder_core.gds --folder build/antenna
 
 # The layout picture of the datasheet
 snapshot: layout
@@ -33,9 +35,16 @@ signoff:
 
 test: generated layout rules pytest signoff
 
-# The filter at one corner: AC response at code 16, production trim, table and plot
+# The filter at one corner on the drawn and extracted core, or on the core's schematic with SCHEMATIC=1:
+# AC response at code 16, production trim, table and plot
+ifeq ($(SCHEMATIC),1)
 typical:
+	$(PYTHON) -m geoladder.demo --corner $(CORNER) --schematic
+else
+typical: layout
+	signoff extract signoff/ladder_core.toml ladder_core
 	$(PYTHON) -m geoladder.demo --corner $(CORNER)
+endif
 
 # The datasheet's response over corners and codes, on the extracted core
 response: layout

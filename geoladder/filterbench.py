@@ -6,12 +6,15 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice
+from . import spice, specification
 from .measure import MeasurementError, noise_rms, print_figures, read_wrdata
-from .trim import bits
+from .trim import BITS, check_code
 
 ROOT = spice.ROOT
-TRIM_TEMP, TRIM_VDD = 27.0, 1.2
+
+# The production trim's conditions, those of the cutoff_trimmed row
+_trimmed = specification.row("cutoff_trimmed")
+TRIM_TEMP, TRIM_VDD = _trimmed.values("temp")[0], _trimmed.values("vdd")[0]
 
 # ngspice's inoise_total reads 3.4% above the density integral at 20 points a decade on a trimmed
 # response and 13% at code 0. At 200 the two agree within about 1% at any code.
@@ -75,10 +78,13 @@ def run_bench(figures, args, folder=None):
 def deck(conditions, code, analysis, sine=(0, 1), options=""):
     """The testbench of benches/filter_load.spice at one trim code, with a .control body, an optional sine (peak V, Hz)
     and option cards."""
-    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits(code)))
+    code = check_code(code)
+    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*bit{index}}}" for index in range(BITS))
     return f"""* channel_filter at trim code {code}
 {conditions.header}{conditions.netlist}.include "{ROOT}/benches/filter_load.spice"
 .param sine_volts={sine[0]:g} sine_hz={sine[1]:g}
+.param code={code}
+.include "{ROOT}/benches/trim_bits.spice"
 
 Vdd vdd 0 {{vdd}}
 {trims}
