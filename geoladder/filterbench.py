@@ -75,20 +75,25 @@ def run_bench(figures, args, folder=None):
     return print_figures(found)
 
 
-def deck(conditions, code, analysis, sine=(0, 1), options=""):
-    """The testbench of benches/filter_load.spice at one trim code, with a .control body, an optional sine (peak V, Hz)
-    and option cards."""
+def trim_pins(code):
+    """Supply and trim pin sources at one code, decoded by benches/trim_bits.spice."""
     code = check_code(code)
     trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*bit{index}}}" for index in range(BITS))
-    return f"""* channel_filter at trim code {code}
-{conditions.header}{conditions.netlist}.include "{ROOT}/benches/filter_load.spice"
-.param sine_volts={sine[0]:g} sine_hz={sine[1]:g}
-.param code={code}
+    return f""".param code={code}
 .include "{ROOT}/benches/trim_bits.spice"
 
 Vdd vdd 0 {{vdd}}
 {trims}
-{options}
+"""
+
+
+def deck(conditions, code, analysis, sine=(0, 1), options=""):
+    """The testbench of benches/filter_load.spice at one trim code, with a .control body, an optional sine (peak V, Hz)
+    and option cards."""
+    return f"""* channel_filter at trim code {code}
+{conditions.header}{conditions.netlist}.include "{ROOT}/benches/filter_load.spice"
+.param sine_volts={sine[0]:g} sine_hz={sine[1]:g}
+{trim_pins(code)}{options}
 .control
 {analysis}
 .endc

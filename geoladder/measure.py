@@ -241,24 +241,28 @@ def thd_dbc(time, signal, f0, periods=5, harmonics=9, samples_per_period=128):
 
 # Noise
 
+def power_law_steps(low, high, low_power, high_power):
+    """Integral of a power density over each step, taken as a power law from (low, low_power) to
+    (high, high_power), the rule that ngspice applies between its points."""
+    ratio = high / low
+    slope = np.log(high_power / low_power) / np.log(ratio) + 1
+    flat = np.abs(slope) < 1e-9
+    safe = np.where(flat, 1.0, slope)
+    return low_power * low * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
+
+
 def noise_rms(freq, density):
     """RMS noise over the sweep from a density in V/sqrt(Hz), taken as a power law between points.
 
-    The rule is exact for white and 1/f noise at any spacing and is the one ngspice applies between
-    its points. ngspice's own inoise_total refers each step through the gain at the step's upper end,
-    so where the gain falls it reads high by about the gain's fall over one step.
+    The rule is exact for white and 1/f noise at any spacing. ngspice's own inoise_total refers each
+    step through the gain at the step's upper end, so where the gain falls it reads high by about the
+    gain's fall over one step.
     """
     freq, density = _arrays(freq, density, ("freq", "density"))
     if freq[0] <= 0 or np.any(density <= 0):
         raise MeasurementError("a noise integral needs positive frequencies and densities")
-    low, high = freq[:-1], freq[1:]
     power = density ** 2
-    ratio = high / low
-    slope = np.log(power[1:] / power[:-1]) / np.log(ratio) + 1
-    flat = np.abs(slope) < 1e-9
-    safe = np.where(flat, 1.0, slope)
-    steps = power[:-1] * low * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
-    return float(math.sqrt(np.sum(steps)))
+    return float(math.sqrt(np.sum(power_law_steps(freq[:-1], freq[1:], power[:-1], power[1:]))))
 
 
 # Command line

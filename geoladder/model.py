@@ -14,7 +14,7 @@ from scipy.optimize import nnls
 
 from . import filterbench, measure, netlist, spice
 from .netlist import NetlistError, spice_number
-from .trim import bits, check_code
+from .trim import check_code
 
 ROOT = spice.ROOT
 VERILOG_A = ROOT / "model/transconductor.va"
@@ -298,7 +298,6 @@ def characterisation_deck(conditions, code, defined):
     input and the output current noise."""
     check_code(code)
     includes = "".join(f'.include "{ROOT}/cells/{name}.spice"\n' for name in CELL_FILES if name not in defined)
-    trims = "\n".join(f"Vtrim{index} trim{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits(code)))
     cells = "".join(_cell_block(prefix, subcircuit, bias) for prefix, (subcircuit, bias) in CELLS.items())
     loads = "\n".join(f"XB{index} ib{index} ib{index} 0 0 sg13_lv_nmos w=16u l=2u ng=2" for index in range(3, 8))
     omega = 2 * math.pi * CAP_HZ
@@ -330,10 +329,7 @@ def characterisation_deck(conditions, code, defined):
                     f"wrdata {prefix}_noise_code{code}.txt onoise_spectrum"]
     body = "\n".join(control)
     return f"""* gm_cell and gm_input at trim code {code}, outputs held at vcm
-{conditions.header}{conditions.netlist}{includes}
-Vdd vdd 0 {{vdd}}
-{trims}
-
+{conditions.header}{conditions.netlist}{includes}{filterbench.trim_pins(code)}
 * bias chain as in channel_filter, spare outputs into a tail-unit diode
 Xbias iref vdd 0 bias_gen
 Xdac iref trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 trim_dac

@@ -38,15 +38,6 @@ def noise_totals(log):
     return totals["inoise_total"], totals["onoise_total"]
 
 
-def _power_law_integral(low, high, low_power, high_power):
-    """Integral of a power density taken as a power law from (low, low_power) to (high, high_power)."""
-    ratio = high / low
-    slope = np.log(high_power / low_power) / np.log(ratio) + 1
-    flat = np.abs(slope) < 1e-9
-    safe = np.where(flat, 1.0, slope)
-    return low_power * low * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
-
-
 def _densities(freq, *densities):
     for density in densities:
         freq, checked = measure._arrays(freq, density, ("freq", "density"))
@@ -55,12 +46,7 @@ def _densities(freq, *densities):
     return freq, [np.asarray(density, dtype=float) for density in densities]
 
 
-def band_rms(freq, density):
-    """RMS noise over the whole sweep from a density in V/sqrt(Hz), as a power law between points
-    (exact for white and 1/f noise at any spacing)."""
-    freq, (density,) = _densities(freq, density)
-    power = density ** 2
-    return float(math.sqrt(np.sum(_power_law_integral(freq[:-1], freq[1:], power[:-1], power[1:]))))
+band_rms = measure.noise_rms
 
 
 def ngspice_input_total(freq, input_density, output_density):
@@ -73,7 +59,7 @@ def ngspice_input_total(freq, input_density, output_density):
     freq, (input_density, output_density) = _densities(freq, input_density, output_density)
     gain = output_density / input_density
     start = (output_density[:-1] / gain[1:]) ** 2
-    return float(math.sqrt(np.sum(_power_law_integral(freq[:-1], freq[1:], start, input_density[1:] ** 2))))
+    return float(math.sqrt(np.sum(measure.power_law_steps(freq[:-1], freq[1:], start, input_density[1:] ** 2))))
 
 
 def density_at(freq, density, at_hz):

@@ -71,7 +71,7 @@ def clear(folder, pattern):
 def run_noise(task):
     clear(task.folder, "noise_density.txt")
     conditions = extracted("typical", task.folder, temp=NOISE_TEMP)
-    analysis = (f"noise v(outp,outn) vsig dec 20 {NOISE_START:g} {NOISE_STOP:g}\n"
+    analysis = (f"noise v(outp,outn) vsig dec {filterbench.NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}\n"
                 "wrdata noise_density.txt noise1.inoise_spectrum noise1.onoise_spectrum\n"
                 "print noise2.inoise_total\nprint noise2.onoise_total")
     log = spice.run(filterbench.deck(conditions, task.settings["code"], analysis), task.folder, "noise")
