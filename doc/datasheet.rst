@@ -4,8 +4,8 @@ channel_filter datasheet
 The channel_filter is a fully differential third-order Chebyshev gm-C low-pass for the zero-IF
 baseband of a low-power receiver on IHP SG13G2. It has 0.5 dB of ripple and a -3 dB cutoff of
 1.0 MHz after a production trim, runs from 1.08 to 1.32 V and from -20 to 85 C, and uses sg13_lv
-devices only. It is built for low input-referred noise, about 104 to 120 uVrms from 1 kHz to 1 MHz at
-85 C, because flicker noise in the baseband sets the receiver's sensitivity.
+devices only. It is built for low input-referred noise, 82 to 95 uVrms from 1 kHz to 1 MHz at 85 C
+over the three corners, because noise in the baseband sets the receiver's sensitivity.
 
 Every figure below comes from ngspice with the ladder core drawn and extracted (capacitance only) and
 the bias generator, trim DAC and vcm generator on their schematics, unless it says otherwise, and each
@@ -34,7 +34,7 @@ Operating conditions
    * - Trim
      - 5-bit code, set once at 27 C and 1.2 V and held
    * - Supply current
-     - 0.61 mA at code 31, typical corner (0.73 mW at 1.2 V)
+     - 0.63 mA at code 31, typical corner (0.75 mW at 1.2 V)
 
 Pins
 ----
@@ -66,13 +66,17 @@ How it works
 
 The filter simulates a doubly terminated LC ladder with g1 = g3 = 1.596 and g2 = 1.097. The
 inductor becomes a gyrator (G21 and G12 with C2), and the two terminations become transconductors
-that read their own node (T1 and T3). The input cell Gin only sets the passband gain, which is
--6.0 dB ideally and -6.9 dB at the typical corner and code 16.
+that read their own node (T1 and T3). The input cell Gin only sets the passband gain. With Gin equal
+to the terminations it would be -6.0 dB, and the built Gin gives -5.0 dB at the typical corner and
+code 16 and -5.1 dB at the trimmed code 18.
 
 Each loop transconductor (gm_cell) is an NMOS pair with split source degeneration, NMOS cascodes and
-long PMOS loads. The input cell (gm_input) has a wide, long pair with about three times the
-degeneration and no cascode, because its inputs and outputs share vcm and its pair's V_GS cannot hold
-a cascode on fast silicon. Most of the load current comes from fixed PMOS devices, and small PMOS
+long PMOS loads. The input cell (gm_input) has a wide, long pair with about three times the loop
+cells' T and no cascode, because its inputs and outputs share vcm and its pair's V_GS cannot hold a
+cascode on fast silicon. It carries 13 tail units against the loop cells' 8.5, so the passband gain
+is higher than a plain ladder's and every later cell's noise is referred to the input through it.
+Most of the noise comes from the loop cells' PMOS loads and control devices, and this gain is what
+brings it under 100 uVrms. The price is distortion in the loop cells, which see more swing. Most of the load current comes from fixed PMOS devices, and small PMOS
 control devices beside them take the output of the cell's own common-mode feedback amplifier, which
 compares the resistively sensed output common mode with vcm. The tails run in weak inversion, and
 vcm_gen copies the loop cell's input stack above a tail level that follows the tails' V_DS,sat, so
@@ -92,8 +96,7 @@ the 32 codes.
 .. image:: plots/response_corners.png
 
 The response at each corner at codes 0, 16 and 31 and at the code that the production trim picks
-(``python3 -m geoladder.demo --datasheet``, the code of ``make response``, run on the extracted core
-of commit 34a05c7's layout just before the plotting code was committed in 833c7e3). The trimmed curve is drawn at the
+(``make response`` on the extracted core of commit a14dcb7). The trimmed curve is drawn at the
 corner's own supply and temperature with the code found at 27 C and 1.2 V.
 
 Production trim
@@ -108,23 +111,25 @@ samples of the long records took three to six (a sample whose target lies above 
 the three fit codes). The search stops at twelve measurements and says so in its
 record.
 
-For example, a typical part measures 0.718, 0.980 and 1.262 MHz at codes 0, 16 and 31, the fit
-points at code 17, and codes 16, 17 and 18 settle it at code 17 (0.999 MHz). A fast part at 85 C
-trims to about code 7, and a slow part at -20 C to about code 27.
+For example, a typical part measures about 0.70, 0.96 and 1.23 MHz at codes 0, 16 and 31 and settles
+at code 18 (0.993 MHz). A fast part with bcs passives trims to code 8 and a slow part with wcs
+passives to code 28 (sign-off run of the results table). The capacitor unit is sized so that code 16
+sits about 4% below 1.0 MHz at typical, because a fast part's loop pairs sit deep in weak inversion
+at the lowest codes, and each code lost there costs about 0.75 dB of THD in the cold.
 
 .. image:: plots/records_cutoff.png
 
-The cutoff of all 32 codes at each corner, with the band 0.97 to 1.03 MHz (``make records``,
-extracted core). The shading spans -20 to 85 C and 1.08 to 1.32 V. A typical part holds code 17
-within 2.6% over supply and temperature, a slow part code 27 within 2.9% and a fast part code 7 within
-3.1%. Over 100 mismatch samples with slow_cold's models, trimmed at 27 C and held at 85 C and 1.08 V,
-the trimmed cutoff lies within 0.89% of 1.0 MHz, the held cutoff within 4.5% (mean -3.1%, sigma
-0.7%), and the ripple stays below 0.61 dB, so every sample meets the specification. One of the 27 sweeps (typical at -20 C and
-1.2 V) was stopped by the out-of-memory killer in the run of 833c7e3 and stands in ``doc/records.rst``
-as failed. The same sweep in a run of the same code just before gave 0.708 to 1.271 MHz.
+The cutoff of all 32 codes at each corner, with the band 0.97 to 1.03 MHz, from ``make records`` at
+commit 833c7e3. That run predates the scaled input cell, the 18.4 um capacitor unit and the folded
+core, so its parts held codes 17, 27 and 7 instead of 18, 28 and 8. There a typical part held its
+code within 2.6% over supply and temperature, a slow part within 2.9% and a fast part within 3.1%,
+and over 100 mismatch samples with slow_cold's models, trimmed at 27 C and held at 85 C and 1.08 V,
+the trimmed cutoff lay within 0.89% of 1.0 MHz and the held cutoff within 4.5%. In the sign-off run of
+the results table the held cutoff stays within 3.4% at the three corners. The records are renewed
+with the next version.
 
 Note that the input cell follows the code less than the loop cells, so the passband gain moves with
-the code, from -5.7 dB at code 0 to -7.3 dB at code 31 at slow_cold.
+the trimmed code, from -4.4 dB on a fast part at code 8 to -5.8 dB on a slow part at code 28.
 
 Results
 -------
@@ -304,27 +309,40 @@ compares the behavioural model with the transistors.
 Noise
 -----
 
+The noise bench trims the part at 27 C and 1.2 V, then runs ``.noise`` at 85 C from 1 kHz to 1 MHz
+at 200 points a decade with flicker noise included, and judges the larger of ngspice's
+inoise_total and our own integral of the input-referred density. The two agree within 0.36% on this
+grid. ngspice refers both ends of each step through the gain at its upper end, which reads high
+where the gain falls inside the band, by 3.4% at 20 points a decade on a trimmed part and by 13% at
+code 0. In the sign-off run of the results table the noise is 87.6 uVrms at typical (code 18),
+94.6 at slow_cold (code 28) and 82.1 at fast_hot (code 8), all within the 100 uVrms stretch goal.
+
+ngspice's per-device totals at slow_cold, 85 C and code 27 put 58% of the MOS noise power in the loop
+cells' PMOS loads, 21% in their CMFB control devices and 21% in the pairs, with flicker noise at 3.9%
+(extracted core of the folded design's predecessor, ``doc/design_notes.rst``). The input cell's gain
+lowers all of it together.
+
 .. image:: plots/records_noise.png
 
-Input-referred and output noise density at the typical corner and 85 C, at five codes
-(``make records``, extracted core). Flicker noise of the input pairs sets the density below about
-20 kHz. The integrated input-referred noise from 1 kHz to 1 MHz is 150.0 uVrms at code 0, 111.8 at
-code 16 and 104.8 at code 31 (ngspice's inoise_total, the figure of the noise row). A part trims
-toward the higher codes as it gets slower, so the noise row's worst is the slow part at code 27.
-Note that ngspice's total reads above the integral of its own input-referred density where the gain
-falls inside the band (132.1 uVrms at code 0 by the density, 107.8 at code 16), so the row's figure is
-pessimistic.
+Input-referred and output noise density at the typical corner and 85 C, at five codes, from
+``make records`` at commit 833c7e3, before the input cell was scaled. Flicker noise of the input
+pairs sets the density below about 20 kHz there.
 
 Linearity
 ---------
 
+In the sign-off run of the results table THD at 200 mVppd and 200 kHz is -48.7 dBc at the worst
+corner (slow_cold) and -49.9 dBc over the mismatch samples. The hardest case is a fast part trimmed at
+27 C and used at -20 C (row thd_fast_cold): -41.2 dBc at code 8. Its loop pairs sit deep in weak
+inversion, and on transistors THD moves by about 0.75 dB a code there.
+
 .. image:: plots/records_thd.png
 
-THD against amplitude at 200 kHz and against frequency at 200 mVppd, at the trimmed code
-(``make records``, extracted core). At 200 mVppd and 200 kHz the typical part gives -51.5 dBc and a
-fast part trimmed at 27 C and used at -20 C gives -43.6 dBc. THD reaches -40 dBc at about 380 mVppd
-on a typical part and about 250 mVppd on a fast, cold part. Above 200 kHz the filter attenuates the
-harmonics themselves, so the figure there understates the distortion inside the ladder.
+THD against amplitude at 200 kHz and against frequency at 200 mVppd, at the trimmed code, from
+``make records`` at commit 833c7e3, before the input cell was scaled. At 200 mVppd and 200 kHz that
+design gave -51.5 dBc on a typical part and -43.6 dBc on a fast, cold part, and the scaled input cell
+costs about 2.5 dB of that. Above 200 kHz the filter attenuates the harmonics themselves, so the
+figure there understates the distortion inside the ladder.
 
 Behavioural model
 -----------------
@@ -337,12 +355,11 @@ at each corner and code, biased through the real bias_gen, trim_dac and vcm_gen,
 capacitances from the extracted core. It builds the ladder of models with the same source and load
 and compares its cutoff with the transistors' at codes 0, 16 and 31.
 
-In the sign-off run of the results table the model's cutoff lies 0.33% below the transistors' at
-the typical corner, 0.38% at slow_cold and 0.30% at fast_hot (worst of the three codes), against the
-specification's 3%. Over all 32 codes in ``make records`` it stays within 0.4% at each corner, its
-THD at 200 mVppd and 200 kHz is -52.9 dBc against -51.5 dBc on the transistors (typical) and -43.9
-against -43.6 dBc (fast part at -20 C), and its integrated input-referred noise at 85 C follows the
-transistors' density integral within 2% (see ``doc/records.rst``). The model carries no mismatch.
+In the sign-off run of the results table the model's cutoff lies within 0.46% of the transistors'
+(worst of codes 0, 16 and 31 at the three corners), against the specification's 3%. The plot and the
+comparison over all 32 codes, THD and noise in ``doc/records.rst`` come from ``make records`` at
+commit 833c7e3, where the model stayed within 0.4% of the transistors at every code. The model
+carries no mismatch.
 
 .. image:: plots/records_model.png
 
@@ -353,8 +370,7 @@ Layout
 
 The ladder core is drawn by ``layout/ladder_core.py`` from the kit's PCells in two rows that face
 one routing channel: gm_input and four loop cells below, and C1, C2, two loop cells and C3 above.
-The figures above come from an earlier single-row drawing of the same circuit. The folded core
-measures 1304 um by 483 um, has zero DRC errors, an LVS match and no antenna violation, and carries
+Every figure of this datasheet's results table comes from this folded core. It measures 1304 um by 483 um, has zero DRC errors, an LVS match and no antenna violation, and carries
 35.2 pF of extracted wiring capacitance in all. Each node's p and n sides are drawn as twins, and
 their wiring capacitance to the rest of the core differs by at most 0.52%. Without mismatch, the
 filter on this core rejects the source's common mode by at least 62.1 dB and the supply by at least
@@ -363,10 +379,8 @@ filter on this core rejects the source's common mode by at least 62.1 dB and the
 Known limits of this version
 ----------------------------
 
-- The integrated noise is 104 to 120 uVrms, within the specification's 150 uVrms but above the
-  100 uVrms stretch goal.
 - The input cell has no cascode, so its own gain (Gm over output conductance) is only 19 to 40. Node 1
   is terminated, and this adds about 3% to the termination, which the ripple figures include.
-- gm_cell's gain is 95.7 at fast silicon, 85 C, 1.08 V and code 31, against the 100 of the cell_gain
-  row (a fast part trims to codes 4 to 10), and 89.9 at slow MOS with bcs passives at 85 C, 1.08 V and
-  code 31 (``doc/crossings.rst``). Both stand open on the pending list.
+- A fast part used in the cold keeps 1.2 dB of THD margin at 200 mVppd, because the input gain that
+  brings the noise under 100 uVrms also raises the loop cells' swing.
+- The long records (``doc/records.rst``) and their plots come from the design before this one.

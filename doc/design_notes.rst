@@ -243,6 +243,15 @@ Cutoff 4.6% low on the extracted core
    code 16 (``signoff sim signoff/channel_filter.toml ac --corner typical``, extracted core). An odd
    count of grounded units in cap_c2 (9 and 14) found no common-centroid map.
 
+Capacitor unit against the ends of the trim range
+   The folded core carries less wiring capacitance on the nodes than the single row did, and with the
+   18 um unit code 16 came to 0.996 MHz at typical, so a fast part would have trimmed to code 6 or 7,
+   where thd_fast_cold keeps under 1 dB. The unit is now 18.4 um, which puts code 16 at 0.959 MHz, a
+   fast part at code 8 (-41.2 dBc) and a slow part at code 28 (``signoff run`` of the working tree
+   that became a14dcb7). The price is at the top of the range: over ten mismatch samples with
+   slow_cold's models (``make crossings`` at a14dcb7) two trim to code 31, and the lower of them
+   reaches only 0.979 MHz there, 2.1% short of 1.0 MHz and inside the 3% of the trim row.
+
 Operating point of 50 s on the extracted core
    The sense resistors were first drawn as serial PCell segments of 40 um, and Magic extracts each
    segment as a device, so the core held 792 rhigh devices. ngspice's operating point of the whole
