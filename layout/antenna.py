@@ -12,6 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rules  # noqa: E402
+
 # GDS layers
 ACTIV, GATPOLY, CONT, NSD_BLOCK, PSD = (1, 0), (5, 0), (6, 0), (7, 21), (14, 0)
 TEXT_PURPOSE = 25
@@ -98,18 +101,10 @@ class Gate:
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise AntennaError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AntennaError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise AntennaError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
+        return rules.read(path)
+    except rules.LayoutError as error:
+        raise AntennaError(str(error)) from None
 
 
 def measure(path):

@@ -159,22 +159,26 @@ class Spacing:
         return None if self.closest_um is None else self.closest_um - self.space_um
 
 
-def wide_metal_spacings(layout, top):
-    """The closest space beside wide lines under each wide-metal rule, looked for up to 1 um past the rule."""
-    found = []
-    dbu = layout.dbu
+def _wide_lines(layout, top):
+    """(layer, wider, run, space, metal, wide lines) of every wide-metal rule."""
     for name, rules in WIDE_RULES.items():
         metal = region(layout, top, METALS[name])
         for wider, run, space in rules:
-            rule = f"{name} space beside lines wider than {wider:g} um"
-            half = round(wider / 2 / dbu)
-            wide = metal.sized(-half).sized(half)
-            if wide.is_empty():
-                found.append(Spacing(rule, space, wide_lines=False))
-                continue
-            pairs = _beside(metal, wide, space + SPACE_WINDOW_UM, run, dbu)
-            closest = min((pair.distance() * dbu for pair in pairs.each()), default=None)
-            found.append(Spacing(rule, space, closest))
+            half = round(wider / 2 / layout.dbu)
+            yield name, wider, run, space, metal, metal.sized(-half).sized(half)
+
+
+def wide_metal_spacings(layout, top):
+    """The closest space beside wide lines under each wide-metal rule, looked for up to 1 um past the rule."""
+    found = []
+    for name, wider, run, space, metal, wide in _wide_lines(layout, top):
+        rule = f"{name} space beside lines wider than {wider:g} um"
+        if wide.is_empty():
+            found.append(Spacing(rule, space, wide_lines=False))
+            continue
+        pairs = _beside(metal, wide, space + SPACE_WINDOW_UM, run, layout.dbu)
+        closest = min((pair.distance() * layout.dbu for pair in pairs.each()), default=None)
+        found.append(Spacing(rule, space, closest))
     return found
 
 
@@ -182,17 +186,12 @@ def wide_metal(layout, top):
     """Spaces beside wide lines that are below the wide-metal rule of their layer."""
     found = []
     dbu = layout.dbu
-    for name, rules in WIDE_RULES.items():
-        metal = region(layout, top, METALS[name])
-        for wider, run, space in rules:
-            half = round(wider / 2 / dbu)
-            wide = metal.sized(-half).sized(half)
-            if wide.is_empty():
-                continue
-            pairs = _beside(metal, wide, space, run, dbu)
-            for pair in pairs.each():
-                found.append(Violation(f"{name} space beside lines wider than {wider:g} um", pair.distance() * dbu,
-                                       pair.bbox().to_dtype(dbu)))
+    for name, wider, run, space, metal, wide in _wide_lines(layout, top):
+        if wide.is_empty():
+            continue
+        for pair in _beside(metal, wide, space, run, dbu).each():
+            found.append(Violation(f"{name} space beside lines wider than {wider:g} um", pair.distance() * dbu,
+                                   pair.bbox().to_dtype(dbu)))
     return sorted(found, key=lambda violation: violation.value_um)
 
 

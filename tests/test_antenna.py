@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-import klayout.db as db
+from gds_cases import draw
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -13,18 +13,6 @@ spec.loader.exec_module(antenna)
 
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
 LIMITS = {"Ant_a": 200.0, "Ant_b": 200.0, "Ant_c": 20.0, "Ant_d": 20.0, "Ant_e": 20000.0, "Ant_f": 500.0}
-
-
-def draw(tmp_path, shapes, name="case.gds"):
-    """A one-cell GDS of (layer, x1, y1, x2, y2) boxes in um."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("case")
-    for layer, *box in shapes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    path = tmp_path / name
-    layout.write(str(path))
-    return path
 
 
 def nmos(x, plate_um2=0.0, drain_tie=False):

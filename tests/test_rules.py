@@ -3,23 +3,11 @@ from pathlib import Path
 
 import pytest
 
-import klayout.db as db
+from gds_cases import draw
 
 spec = importlib.util.spec_from_file_location("rules", Path(__file__).resolve().parent.parent / "layout/rules.py")
 rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rules)
-
-
-def draw(tmp_path, shapes, name="case.gds"):
-    """A one-cell GDS of (layer, x1, y1, x2, y2) boxes in um."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    for layer, *box in shapes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    path = tmp_path / name
-    layout.write(str(path))
-    return path
 
 
 def tie(x, y):
