@@ -292,15 +292,18 @@ it. No limit of the specification was eased by any fix.
      - Both cells redrawn with the folded core and the comment narrowed to the loop cell.
      - ``signoff/ladder_core.toml`` (DRC, LVS, extraction)
 
-State in the sign-off run of commit dba679c by ``.ci/run`` (ladder core drawn and extracted, bias,
-DAC and vcm generator schematic). R1 gives 0.980 MHz at typical code 16. R2 and V1 give ripple of at
-most 0.598 dB over every supply and temperature crossing of the three corners, and the cutoff held
-within 3.1%. The cell bench (schematic) gives gm_cell a gain of 101 to 292 at 23 of its 24 conditions
-and 95.7 at fast silicon, 85 C, 1.08 V and code 31, which stands on the pending list with its three
-attempts. R3 gives at least 65.5 degrees at every node and corner. R4 gives steps of at most 2.41%
-(2.30% over the mismatch samples) and ratios of 0.733 and 1.288. R5 gives -50.7 dBc at the worst
-corner and -51.6 dBc over the samples, R6 104 to 120 uVrms, S1 and H3 -43.6 dBc, and V2's start-up
-settles to the intended point within 28.5 us, while the planted swap of vcm_gen's buffer inputs fails
-the startup row. The crossings are in ``doc/crossings.rst``. V6's model bench puts the model's cutoff within 0.30 to 0.38% of the
-transistors' at the three corners (``signoff run`` of the working tree that became 833c7e3), and the
-doubled DAC bank fails lowpass_typical at 1.277 MHz.
+State in the sign-off run of commit 4260d03 by ``.ci/run`` on a clean clone (ladder core drawn
+folded and extracted, bias, DAC and vcm generator schematic). R1 and the 18.4 um capacitor unit give
+0.959 MHz at typical code 16. R2 and V1 give ripple of at most 0.633 dB over every supply and
+temperature crossing of the three corners, and the held cutoff stays within 3.4%. The cell bench
+(schematic) gives gm_cell a gain of 101.2 to 313.7 at all 24 of its conditions (W5), and the slow MOS,
+bcs passives crossing at code 31 gives 93.7, which stands on the pending list. R3 and N1 give at least
+60.8 degrees at every node and corner. R4 gives steps of at most 2.38% (2.33% over the mismatch
+samples) and ratios of 0.733 and 1.287. R5 gives -48.7 dBc at the worst corner and -49.9 dBc over the
+samples, R6 and W3 82.1 to 94.6 uVrms against the stretch row's 100, S1, H3 and N2 -41.2 dBc, and V2's
+start-up settles to the intended point within 31.3 us, while the planted swap of vcm_gen's buffer
+inputs fails the startup row. W5's released latch settles within 22.3 us, W4's two noise integrals
+agree within 0.36%, and V6's model lies within 0.46% of the transistors. The signoff run of
+``signoff/ladder_core.toml`` gives W1's twins within 0.52% and W2's area at 0.630 mm2, and W1's
+rejection is at least 61.9 dB of common mode and 59.6 dB of supply at 1 MHz. The crossings are in
+``doc/crossings.rst``.
