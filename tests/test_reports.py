@@ -76,3 +76,13 @@ def test_results_tables_leave_no_field():
     rows = results.read_table(CASES / "results_table.md")
     for text in (results.rst(rows, "the run of abc1234"), results.markdown(rows, "the run of abc1234")):
         assert unformatted(text) == []
+
+
+@pytest.mark.parametrize("ngspice, density", [(140.0, 160.0), (160.0, 140.0)])
+def test_noise_record_judges_the_larger_total_in_either_order(ngspice, density):
+    reading = {"input_uvrms": ngspice, "input_density_uvrms": density, "output_uvrms": 55.0,
+               "input_spots_nv": [900, 300, 200], "output_spots_nv": [450, 150, 100]}
+    results_ = [Result(Task("noise", "noise", (code,), Path("n")), reading) for code in settings.NOISE_CODES]
+    text = report.noise_section(results_, "plots")
+    assert f"above {settings.NOISE_LIMIT_UVRMS:g} uVrms" in text
+    assert "met" not in text.split("list-table")[1]

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 
 from .. import benches, spice
-from ..filterbench import TRIM_TEMP, TRIM_VDD
+from ..filterbench import NOISE_POINTS_PER_DECADE, TRIM_TEMP, TRIM_VDD
 from ..measure import MeasurementError
 from ..trim import CODES
 from .readings import held_codes, model_errors, sample_misses, statistics
@@ -138,14 +138,14 @@ def noise_section(results, plots):
     lines = [
         "Noise against the trim code", "---------------------------", "",
         f"Each code runs .noise at {corner_text('typical', NOISE_TEMP)}, from {NOISE_START / 1e3:g} kHz to "
-        f"{NOISE_STOP / 1e6:g} MHz at 20 points a decade, flicker noise included. The netlist is {NETLIST}, "
+        f"{NOISE_STOP / 1e6:g} MHz at {NOISE_POINTS_PER_DECADE} points a decade, as the sign-off's "
+        f"noise bench does, flicker noise included. The netlist is {NETLIST}, "
         "without mismatch. The input-referred density is referred to the differential source, and the output "
-        "density is taken across outp and outn. The input-referred total is ngspice's inoise_total, as in the "
-        "sign-off's noise row, and the limit is judged on it. ngspice refers the noise at the start of each "
-        "integration step through the gain at its end, so where the gain falls toward the band edge this total "
-        "reads above the integral of the input-referred density itself, which is shown beside it. The gap is "
-        "largest at the low codes, whose cutoff lies inside the band. Both totals were checked against the "
-        "written densities.",
+        "density is taken across outp and outn. ngspice refers both ends of each integration step through the "
+        "gain at its upper end, so where the gain falls toward the band edge its inoise_total reads above the "
+        "integral of the input-referred density, most at the low codes whose cutoff lies inside the band. Both "
+        "totals are shown, and the limit is judged on the larger, as in the sign-off's noise row. Both were "
+        "checked against the written densities.",
         "",
     ]
     rows, misses = [], []
@@ -155,13 +155,13 @@ def noise_section(results, plots):
             rows.append([code] + ["failed"] * 5 + ["run failed"])
             misses.append(f"code {code} (run failed)")
             continue
-        total = reading["input_uvrms"]
+        total = max(reading["input_uvrms"], reading["input_density_uvrms"])
         verdict = "met" if total <= NOISE_LIMIT_UVRMS else f"above {NOISE_LIMIT_UVRMS:g} uVrms"
         if total > NOISE_LIMIT_UVRMS:
             misses.append(f"code {code} ({total:.1f} uVrms)")
         elif total > NOISE_STRETCH_UVRMS:
             verdict = f"met, above the {NOISE_STRETCH_UVRMS:g} uVrms stretch goal"
-        rows.append([code, f"{total:.1f}", f"{reading['input_density_uvrms']:.1f}", f"{reading['output_uvrms']:.1f}",
+        rows.append([code, f"{reading['input_uvrms']:.1f}", f"{reading['input_density_uvrms']:.1f}", f"{reading['output_uvrms']:.1f}",
                      " / ".join(f"{value:.0f}" for value in reading["input_spots_nv"]),
                      " / ".join(f"{value:.0f}" for value in reading["output_spots_nv"]), verdict])
     lines.append(list_table(["Code", "Input-referred, inoise_total (uVrms)", "Input-referred, density integral (uVrms)",

@@ -35,7 +35,7 @@ NOISE_LIMIT_UVRMS = specification.row("noise").bound("max")
 NOISE_STRETCH_UVRMS = specification.row("noise_stretch").bound("max")
 NOISE_SPOTS_HZ = (1e3, 10e3, 100e3)
 # ngspice integrates each noise source on its own and we integrate their sum, which agree to about
-# 0.1% at 20 points a decade. A wider gap means a file was misread.
+# 0.1% at 20 points a decade, the rule being the same. A wider gap means a file was misread.
 NOISE_TOTAL_AGREEMENT = 0.01
 
 # Cutoff over temperature and supply
