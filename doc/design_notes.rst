@@ -243,6 +243,27 @@ Cutoff 4.6% low on the extracted core
    code 16 (``signoff sim signoff/channel_filter.toml ac --corner typical``, extracted core). An odd
    count of grounded units in cap_c2 (9 and 14) found no common-centroid map.
 
+Twins that were not twins
+   In the single-row core the n side of every ladder node carried 22 to 27% more wiring capacitance to
+   the rest of the core than the p side, mostly each cell's load-gate track running beside the n
+   output. The output common mode follows vdd near 1 MHz, and the asymmetry turned that into a
+   differential signal: CMRR and PSRR were about 33 dB at 1 MHz. The folded core draws each node's p
+   and n tracks side by side between vss shields, each cell's tracks in an order that reads the same
+   from either end with p and n exchanged, and the pin strips between shield strips. The worst node
+   now differs by 0.52% (row twins), and CMRR and PSRR are at least 61.9 and 59.6 dB.
+
+C1 too tall for the folded row
+   With 17 floating and 5 grounded units a side, no common-centroid grid that the array builder can
+   balance was short enough for the row height of the folded core. C1 and C3 now take 16 and 6 units on
+   a 6 by 8 grid. The same 44 units hold a little less floating and more grounded capacitance, which
+   the capacitor unit below makes up.
+
+Wide-metal check blind between two wide lines
+   Our own wide-metal script measured the space beside a wide line with KLayout's shielded check, which
+   hides the space between two lines that are both wide. Two 12 um Metal5 plates 0.5 um apart passed.
+   The check now measures unshielded and prints the smallest margin of every rule. The core had no
+   such space, and the Metal2 and Metal5 rules are met exactly.
+
 Capacitor unit against the ends of the trim range
    The folded core carries less wiring capacitance on the nodes than the single row did, and with the
    18 um unit code 16 came to 0.996 MHz at typical, so a fast part would have trimmed to code 6 or 7,
