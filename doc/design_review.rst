@@ -292,7 +292,7 @@ it. No limit of the specification was eased by any fix.
      - Both cells redrawn with the folded core and the comment narrowed to the loop cell.
      - ``signoff/ladder_core.toml`` (DRC, LVS, extraction)
 
-State in the sign-off run of commit 4260d03 by ``.ci/run`` on a clean clone (ladder core drawn
+State in the sign-off runs of commits 4260d03 and acfc678 (the same table) by ``.ci/run`` on a clean clone (ladder core drawn
 folded and extracted, bias, DAC and vcm generator schematic). R1 and the 18.4 um capacitor unit give
 0.959 MHz at typical code 16. R2 and V1 give ripple of at most 0.633 dB over every supply and
 temperature crossing of the three corners, and the held cutoff stays within 3.4%. The cell bench
