@@ -1,9 +1,11 @@
 * channel_filter cutoff at each of the 32 trim codes
 * The trim pins are set by alter, which keeps the parsed circuit, and KLU solves the large extracted
 * core faster; neither changes a cutoff by more than a few ppm. The sweep stops at 3 MHz, far above
-* the highest cutoff, because only the cutoff is read here.
+* the highest cutoff, because only the cutoff is read here. The plain Newton attempt has failed on
+* every operating point of the whole filter, and dynamic gmin stepping then starts again from zero,
+* so noopiter skips that attempt.
 .include filter_tb.spice
-.option klu
+.option klu noopiter
 
 .control
 * Every AC plot of the extracted core holds all its nodes, about 110 MB a code, unless the saves are cut.

@@ -16,6 +16,12 @@ ROOT = spice.ROOT
 _trimmed = specification.row("cutoff_trimmed")
 TRIM_TEMP, TRIM_VDD = _trimmed.values("temp")[0], _trimmed.values("vdd")[0]
 
+# KLU solves the extracted core about a quarter faster and moves a cutoff by ppm. It stays out of .noise,
+# which it breaks. ngspice's plain Newton attempt has failed on every operating point of the whole filter
+# (100 iterations), and dynamic gmin stepping then starts again from zero. noopiter skips the attempt,
+# which saves a third of each operating point and leaves the dac sweep's responses unchanged to the digit.
+FAST_OPTIONS = ".option klu noopiter"
+
 # ngspice's inoise_total reads 3.4% above the density integral at 20 points a decade on a trimmed
 # response and 13% at code 0. At 200 the two agree within about 1% at any code.
 NOISE_POINTS_PER_DECADE = 200
@@ -104,9 +110,7 @@ def deck(conditions, code, analysis, sine=(0, 1), options=""):
 def ac_response(conditions, code, name, start=1e3, stop=10e6):
     """(freq, gain_db) of v(outp, outn) over v(sig) at one code."""
     analysis = f"ac dec 40 {start:g} {stop:g}\nlet gain_db = db(v(outp)-v(outn))\nwrdata {name}.txt gain_db"
-    # KLU solves the extracted core about a quarter faster and moves a cutoff by ppm. It stays out of
-    # .noise, which it breaks.
-    spice.run(deck(conditions, code, analysis, options=".option klu"), conditions.folder, name)
+    spice.run(deck(conditions, code, analysis, options=FAST_OPTIONS), conditions.folder, name)
     freq, (gain,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
     return freq, gain
 
@@ -130,8 +134,9 @@ def noise_total(conditions, code, name, start=1e3, stop=1e6, points=NOISE_POINTS
 def transient(conditions, code, name, amplitude, frequency, periods):
     """(time, v(outp, outn)) for a sine of the given peak differential amplitude."""
     stop = periods / frequency
-    analysis = f"tran {1 / frequency / 400:g} {stop:g} 0 {1 / frequency / 200:g}\nlet vout = v(outp)-v(outn)\nwrdata {name}.txt vout"
-    text = deck(conditions, code, analysis, (amplitude, frequency))
+    analysis = (f"save v(outp) v(outn)\ntran {1 / frequency / 400:g} {stop:g} 0 {1 / frequency / 200:g}\n"
+                f"let vout = v(outp)-v(outn)\nwrdata {name}.txt vout")
+    text = deck(conditions, code, analysis, (amplitude, frequency), FAST_OPTIONS)
     spice.run(text, conditions.folder, name)
     time, (signal,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
     return time, signal
