@@ -17,12 +17,11 @@ def trim(conditions):
     """Run the production trim procedure at 27 C and 1.2 V, as the test floor does."""
     floor = conditions.at(filterbench.TRIM_TEMP, filterbench.TRIM_VDD)
 
-    # The search reads only cutoffs, so its sweeps stop at 3 MHz.
-    def cutoff(code):
-        freq, gain = filterbench.ac_response(floor, code, f"trim_code{code}", 10e3, 3e6)
-        return measure.cutoff_hz(freq, gain)
+    # The search reads only cutoffs, so its sweeps stop at 3 MHz. The codes of each step share one run.
+    def cutoffs(codes):
+        return [measure.cutoff_hz(freq, gain) for freq, gain in filterbench.ac_responses(floor, codes, "trim", 10e3, 3e6)]
 
-    return search(cutoff, TARGET_HZ)
+    return search(cutoffs, TARGET_HZ)
 
 
 def trim_figures(conditions):

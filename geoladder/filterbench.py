@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import spice, specification
 from .measure import MeasurementError, noise_rms, print_figures, read_wrdata
-from .trim import BITS, check_code
+from .trim import BITS, bits, check_code
 
 ROOT = spice.ROOT
 
@@ -113,6 +113,37 @@ def ac_response(conditions, code, name, start=1e3, stop=10e6):
     spice.run(deck(conditions, code, analysis, options=FAST_OPTIONS), conditions.folder, name)
     freq, (gain,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
     return freq, gain
+
+
+def ac_responses(conditions, codes, name, start=1e3, stop=10e6):
+    """[(freq, gain_db), ...] at several codes in one ngspice run, in the order of codes.
+
+    Each code gets its own AC analysis, and so its own operating point from the start. The pins are set by
+    alter, as in benches/dac.sp, which saves parsing the netlist again for every code. Each code's response
+    is written to {name}_code{code}.txt.
+    """
+    codes = [check_code(code) for code in codes]
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError(f"codes for one run must be distinct and at least one, not {codes}")
+    files = [conditions.folder / f"{name}_code{code}.txt" for code in codes]
+    for path in files:
+        path.unlink(missing_ok=True)
+
+    # Plots are destroyed after each code, so an analysis that fails can't leave the last code's
+    # vectors behind for the next wrdata.
+    lines = ["save v(outp) v(outn)", "let supply = @vdd[dc]"]
+    for code, path in zip(codes, files):
+        lines += [f"alter vtrim{index} dc = {'$&supply' if bit else 0}" for index, bit in enumerate(bits(code))]
+        lines += [f"ac dec 40 {start:g} {stop:g}", "let gain_db = db(v(outp)-v(outn))", f"wrdata {path.name} gain_db",
+                  "destroy all"]
+    run_name = f"{name}_codes{'_'.join(map(str, codes))}"
+    spice.run(deck(conditions, codes[0], "\n".join(lines), options=FAST_OPTIONS), conditions.folder, run_name)
+
+    responses = []
+    for path in files:
+        freq, (gain,) = read_wrdata(path, 1)
+        responses.append((freq, gain))
+    return responses
 
 
 def noise_total(conditions, code, name, start=1e3, stop=1e6, points=NOISE_POINTS_PER_DECADE):

@@ -52,11 +52,22 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def _cutoff(measure, code):
-    value = measure(code)
-    if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"the cutoff measured at code {code} is {value!r}, not a positive finite frequency")
-    return float(value)
+def _cutoffs(measure, codes):
+    """Cutoffs at several codes from one call of measure, checked one by one."""
+    codes = tuple(codes)
+    values = measure(codes)
+    if not isinstance(values, (list, tuple, np.ndarray)):
+        raise ValueError(f"the measurement of codes {', '.join(map(str, codes))} returned {values!r}, "
+                         "not a sequence of cutoffs")
+    if len(values) != len(codes):
+        raise ValueError(f"the measurement of codes {', '.join(map(str, codes))} returned {len(values)} cutoffs, "
+                         f"not {len(codes)}")
+    found = {}
+    for code, value in zip(codes, values):
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the cutoff measured at code {code} is {value!r}, not a positive finite frequency")
+        found[code] = float(value)
+    return found
 
 
 def _check_monotonic(measured):
@@ -84,7 +95,8 @@ def fit_estimate(measured, target_hz):
 def search(measure, target_hz=TARGET_HZ):
     """Find the code whose measured cutoff is nearest target_hz.
 
-    measure(code) returns the cutoff in Hz at a code. It is called at most MAX_MEASUREMENTS times, and
+    measure(codes) returns the cutoffs in Hz at a tuple of codes, in their order, so that a bench can
+    simulate the codes of one step in a single run. At most MAX_MEASUREMENTS codes are measured, and
     the record says when that bound stopped the search before the target was bracketed.
     """
     if not isinstance(target_hz, numbers.Real) or not math.isfinite(target_hz) or target_hz <= 0:
@@ -92,9 +104,7 @@ def search(measure, target_hz=TARGET_HZ):
     target_hz = float(target_hz)
 
     # Fit points
-    measured = {}
-    for code in FIT_CODES:
-        measured[code] = _cutoff(measure, code)
+    measured = _cutoffs(measure, FIT_CODES)
     _check_monotonic(measured)
 
     # Out of reach
@@ -113,8 +123,8 @@ def search(measure, target_hz=TARGET_HZ):
             if len(measured) + len(missing) > MAX_MEASUREMENTS:
                 bound_hit = True
                 break
-            for c in missing:
-                measured[c] = _cutoff(measure, c)
+            if missing:
+                measured.update(_cutoffs(measure, missing))
             _check_monotonic(measured)
             ordered = sorted(measured)
             code = _nearest(ordered, [measured[c] for c in ordered], target_hz)

@@ -23,17 +23,21 @@ def best_code(cutoffs, target=TARGET):
 
 
 class Part:
-    """A filter whose cutoff at each code is a table, counting every measurement."""
+    """A filter whose cutoff at each code is a table, counting every measurement and every run."""
 
     def __init__(self, cutoffs):
         self.cutoffs = list(cutoffs)
         self.calls = []
+        self.runs = []
 
-    def __call__(self, code):
-        assert isinstance(code, int) and 0 <= code <= 31
-        assert code not in self.calls, f"code {code} measured twice"
-        self.calls.append(code)
-        return self.cutoffs[code]
+    def __call__(self, codes):
+        assert isinstance(codes, tuple) and codes
+        for code in codes:
+            assert isinstance(code, int) and 0 <= code <= 31
+            assert code not in self.calls, f"code {code} measured twice"
+            self.calls.append(code)
+        self.runs.append(codes)
+        return [self.cutoffs[code] for code in codes]
 
 
 def part_from_law(**law_args):
@@ -140,12 +144,18 @@ def test_tie_picks_the_lower_code(shift):
     assert trim.search(part).code == low
 
 
+def test_each_step_is_one_run():
+    part, estimate = typical_estimate()
+    assert part.runs == [(0, 16, 31), (estimate, estimate - 1, estimate + 1)]
+
+
 def test_estimate_at_an_end_measures_one_neighbour():
     part = part_from_law()
     target = part.cutoffs[31] * 0.999
     result = trim.search(part, target_hz=target)
     assert result.code == 31
     assert part.calls == [0, 16, 31, 30]
+    assert part.runs == [(0, 16, 31), (30,)]
     assert not result.out_of_range
 
 
@@ -170,6 +180,14 @@ def test_kink_two_codes_from_the_estimate(f16, kink_code, factor, estimate, best
     assert result.code == best
     assert not result.bound_hit
     assert len(part.calls) == len(set(part.calls)) <= trim.MAX_MEASUREMENTS
+
+
+def test_kink_adds_one_run_a_code():
+    part = kinked(0.84, 20, 1.06)
+    result = trim.search(part)
+    assert part.runs[:2] == [(0, 16, 31), (24, 23, 25)]
+    assert result.code == 22
+    assert part.runs[2:] == [(22,)]
 
 
 @pytest.mark.parametrize("kink_code, factor", [(28, 1.04), (20, 1.06)])
@@ -256,6 +274,20 @@ def test_bad_neighbour_measurement_is_refused():
     part.cutoffs[estimate + 1] = math.nan
     with pytest.raises(ValueError, match=f"code {estimate + 1}"):
         trim.search(part)
+
+
+@pytest.mark.parametrize("returned, words", [
+    (lambda cutoffs: cutoffs[:-1], "returned 2 cutoffs, not 3"),
+    (lambda cutoffs: cutoffs + cutoffs[:1], "returned 4 cutoffs, not 3"),
+    (lambda cutoffs: [], "returned 0 cutoffs, not 3"),
+    (lambda cutoffs: cutoffs[0], "not a sequence"),
+    (lambda cutoffs: "1e6 1e6 1e6", "not a sequence"),
+    (lambda cutoffs: None, "not a sequence"),
+])
+def test_run_with_the_wrong_count_is_refused(returned, words):
+    part = part_from_law()
+    with pytest.raises(ValueError, match=f"codes 0, 16, 31 {words}" if "cutoffs" in words else words):
+        trim.search(lambda codes: returned(part(codes)))
 
 
 @pytest.mark.parametrize("target", [0.0, -1.0e6, math.nan, math.inf, "1e6"])
