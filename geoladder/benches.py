@@ -9,8 +9,10 @@ from .trim import search
 TARGET_HZ = 1e6
 THD_AMPLITUDE = 0.1  # 200 mVppd differential
 THD_FREQUENCY = 200e3
-THD_PERIODS = 8
-THD_KEPT = 5
+# The filter settles within the first period of the tone. The last two of three periods read within
+# 0.005 dB of the last five of eight (typical, slow_cold, and fast_hot at -20 C and 1.08 V).
+THD_PERIODS = 3
+THD_KEPT = 2
 
 
 def trim(conditions):

@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from geoladder import benches, filterbench, spice
@@ -115,3 +116,25 @@ def test_bad_code_lists_are_refused(conditions, ngspice, codes):
     with pytest.raises(ValueError):
         filterbench.ac_responses(conditions, codes, "bad")
     assert ngspice.runs == []
+
+
+# THD window
+
+def test_thd_drops_the_settling_period(conditions, cases, monkeypatch):
+    period = 1 / benches.THD_FREQUENCY
+
+    def settling(times):
+        early = cases.tone(times, {2: -20.0, 3: -20.0})
+        return np.where(times < 0.8 * period, early, cases.tone(times, {3: -46.0}))
+
+    fake = FakeNgspice(cases, transient=settling)
+    monkeypatch.setattr(spice, "run", fake)
+    figures = benches.thd_figures(conditions)
+    assert figures["code"] == 19
+    assert figures["thd_dbc"] == pytest.approx(-46.0, abs=0.3)
+    assert fake.runs[-1] == "thd"
+    assert f"tran 1.25e-08 {benches.THD_PERIODS * period:g} 0 2.5e-08" in fake.decks[-1]
+
+
+def test_thd_keeps_fewer_periods_than_it_runs():
+    assert 1 <= benches.THD_KEPT <= benches.THD_PERIODS - 1
