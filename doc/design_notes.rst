@@ -352,3 +352,19 @@ These are tool traps, kept here because each one first showed up as a wrong figu
   faster and moves a cutoff by a few ppm. It stays out of the noise bench, because it breaks
   ``.noise``. The dac deck sets the trim pins by ``alter`` instead of ``alterparam`` and ``reset``,
   which saves parsing the netlist 32 times, with equal cutoffs.
+- Timed with ``rusage`` at typical, code 16, an AC run of the whole filter on the extracted core
+  spends 2.6 s reading the netlist and models, 2.5 s on the operating point (295 Newton iterations)
+  and 0.18 s on the 100 points from 10 kHz to 3 MHz. A sparser sweep would save little, so the
+  sweeps keep their 40 points a decade. The plain Newton attempt (100 iterations) failed on every
+  operating point in the logs of the dac, trim and thd benches, and dynamic gmin stepping then
+  starts again from zero. ``.option noopiter`` skips the attempt and brings the operating point to
+  194 iterations and 1.7 s, with the dac sweep's responses unchanged to the last digit. The dac deck
+  and the command benches' AC and THD runs set it. The noise deck does not, because its figures
+  were not compared with it.
+- The trim search runs the codes of each of its steps in one deck, with the pins set by ``alter``, so
+  a typical search reads the netlist twice instead of six times. The THD transient runs three
+  periods of the tone and keeps the last two, since the filter settles within the first. With KLU,
+  noopiter and only the outputs saved, that transient takes 22 s of CPU at typical against 59 s
+  before. Together these changes took the sign-off's runs at typical and slow_cold from 274 to 224 s
+  of CPU for dac (two runs), from 463 to 289 s for trim (ten runs) and from 430 to 191 s for thd
+  (four runs), with equal figures except THD, which moved by at most 0.004 dB.
