@@ -26,10 +26,13 @@ XRL x nload vss rhigh w=0.5u l=10u  $ about 30 kOhm, a near-diode: a larger shif
 XSL nload ibias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * cascode bias, referred to the tail node so it follows the input common mode
+* XMD sets the split of the pair's V_GS between pair and cascode. At -20 C the pair swings below
+* V_DS,sat at the signal peaks, and every millivolt given to it there is taken from the cascode at
+* fast, 85 C, code 31, where the cell gain is least.
 XR2 nw ibias vss vss sg13_lv_nmos w=2u l=8u ng=1
-XP2 nw nw vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-XP1 ncas nw vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-XMD ncas ncas tail vss sg13_lv_nmos w=0.55u l=40u ng=1  $ keeps the pair saturated on fast silicon, the cascode takes the shortfall
+XP2 nw nw vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+XP1 ncas nw vdd vdd sg13_lv_pmos w=6u l=8u ng=3  $ 1.5 times XR2's current into XMD
+XMD ncas ncas tail vss sg13_lv_nmos w=0.82u l=40u ng=1
 
 * input pair
 * Narrow fingers raise the threshold, which the cascode stack needs on fast silicon.

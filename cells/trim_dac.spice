@@ -2,7 +2,7 @@
 .subckt trim_dac iref trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
 
 * Law and ratios
-* Every output is Ibase (1 + u k) / (1 - v k). PMOS units are 1u/4u fingers (w follows ng).
+* Every output but ib1 is Ibase (1 + u k) / (1 - v k). PMOS units are 1u/4u fingers (w follows ng).
 * With NR, NB, NXG, NS, NG, NO the fingers of XPR, XPB, XPXG, XPS, XPG, XPO:
 *   v = NG / (32 NS) = 9 / 640 = 0.01406
 *   u + v = NO NXG / (32 NS NB) = 20 * 14 / (32 * 20 * 11) = 0.03977, so u = 0.02571
@@ -66,8 +66,12 @@ XJP4 on4 trimb4 vc vc sg13_lv_pmos w=1u l=0.13u ng=1  $ own well at vc
 XPS sum sum vdd vdd sg13_lv_pmos w=20u l=4u ng=20  $ 20 units take the steered current
 
 * Outputs
-XPB1 ib1 iref vdd vdd sg13_lv_pmos w=11u l=4u ng=11  $ Ibase, 11 units
-XPO1 ib1 sum vdd vdd sg13_lv_pmos w=20u l=4u ng=20  $ DAC share, 20 units as XPS
+* gm_input's output takes less of Ibase and more of the DAC share, and the same current at code 31.
+* Its Gm follows the code less than the loop cells' because of its larger T, so with the plain law
+* the passband gain fell 2.3 dB from code 0 to 31, and a fast part, trimmed low, had the most gain
+* and the most distortion.
+XPB1 ib1 iref vdd vdd sg13_lv_pmos w=8u l=4u ng=8  $ 8 units of Ibase
+XPO1 ib1 sum vdd vdd sg13_lv_pmos w=22u l=4u ng=22  $ 22 units of the DAC share
 XPB2 ib2 iref vdd vdd sg13_lv_pmos w=11u l=4u ng=11  $ Ibase, 11 units
 XPO2 ib2 sum vdd vdd sg13_lv_pmos w=20u l=4u ng=20  $ DAC share, 20 units as XPS
 XPB3 ib3 iref vdd vdd sg13_lv_pmos w=11u l=4u ng=11  $ Ibase, 11 units
