@@ -83,6 +83,13 @@ BENCHES = [
 FILTER_LIMITS = {"cutoff_error_pct": bounds("cutoff_held"), "ripple_db": bounds("ripple"),
                  "attenuation_3mhz_db": bounds("attenuation_3mhz")}
 
+# THD of a fast part used cold on the low supply, where the loop cells' pairs have the least headroom
+THD_LIMITS = {"thd_dbc": bounds("thd")}
+THD_CROSSINGS = [
+    Crossing(f"fast MOS, {passives} passives, {COLD:g} C, {LOW:g} V", FAST["process"], passives, COLD, LOW)
+    for passives in (FAST["passives"], SLOW["passives"])
+]
+
 
 def judge(figures, limits):
     """The figures that miss their limits, or are missing, as text."""
@@ -115,6 +122,11 @@ def run_filter(crossing, folder, seed=None):
     return benches.trim_figures(conditions)
 
 
+def run_thd(crossing, folder):
+    conditions = filterbench.Conditions(crossing.cards(), spice.cell_includes(extracted=True), folder)
+    return benches.thd_figures(conditions)
+
+
 def one(task):
     """(kind, block, crossing name, figures or None, misses or error text)."""
     kind, item, crossing, seed, folder = task
@@ -122,6 +134,9 @@ def one(task):
         if kind == "block":
             figures = run_bench(item, crossing, folder)
             return kind, item.block, crossing.name, figures, judge(figures, item.limits)
+        if kind == "thd":
+            figures = run_thd(crossing, folder)
+            return kind, item, crossing.name, figures, judge(figures, THD_LIMITS)
         figures = run_filter(crossing, folder, seed)
         return kind, item, crossing.name, figures, judge(figures, FILTER_LIMITS)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
@@ -129,7 +144,8 @@ def one(task):
 
 
 def tasks(build):
-    found = []
+    found = [("thd", "channel_filter THD (trim, then held)", crossing, None, build / f"thd{index}")
+             for index, crossing in enumerate(THD_CROSSINGS)]
     for index, crossing in enumerate(CROSSINGS):
         for number, bench in enumerate(BENCHES):
             found.append(("block", bench, crossing, None, build / f"x{index}" / f"b{number}"))
@@ -170,10 +186,11 @@ def report(results, seconds, workers):
         f"The whole filter was trimmed at {filterbench.TRIM_TEMP:g} C and {filterbench.TRIM_VDD:g} V with the "
         "crossing's models and measured with that code held at the crossing, and "
         f"{len(MISMATCH_SEEDS)} mismatch samples of the same trim bench ran with slow_cold's models at "
-        f"{HOT:g} C and {LOW:g} V. None of these runs is part of the sign-off. Each run is judged by the limits "
+        f"{HOT:g} C and {LOW:g} V. The THD bench of the sign-off ran, trimmed the same way, at fast MOS with "
+        f"either passive corner at {COLD:g} C and {LOW:g} V. None of these runs is part of the sign-off. Each run is judged by the limits "
         "of the sign-off's own rows, read from signoff/channel_filter.toml and its locked limits, where the "
         "bench stands for one (startup, trim_range_low, trim_range_high, cell_gain, cmfb_phase_margin, lowpass, "
-        "cutoff_held, ripple, attenuation_3mhz), and by the working bounds of geoladder/crossings.py for the "
+        "cutoff_held, ripple, attenuation_3mhz, thd), and by the working bounds of geoladder/crossings.py for the "
         "rest of the bias, DAC and vcm benches. The other figures are shown as printed.",
         "",
         f"{len(results)} runs, {len(misses)} with a miss or a failed run.",
@@ -187,7 +204,8 @@ def report(results, seconds, workers):
         "     - Result",
     ]
     for kind, block, crossing, figures, problems in results:
-        limits = FILTER_LIMITS if kind == "filter" else next(bench.limits for bench in BENCHES if bench.block == block)
+        limits = {"filter": FILTER_LIMITS, "thd": THD_LIMITS}.get(kind) or next(
+            bench.limits for bench in BENCHES if bench.block == block)
         lines += [f"   * - {crossing}", f"     - {block}", f"     - {shown(figures, limits) or 'none'}",
                   f"     - {'; '.join(problems) if problems else 'met'}"]
     return "\n".join(lines) + "\n"

@@ -66,9 +66,12 @@ def test_records_report_of_failed_runs_leaves_no_field():
 
 def test_crossings_report_leaves_no_field():
     rows = [("block", crossings.BENCHES[0].block, crossings.CROSSINGS[0].name, {"settle_us": 20.0}, []),
-            ("filter", "channel_filter (trim, then held)", crossings.CROSSINGS[1].name, None, ["run failed: no"])]
+            ("filter", "channel_filter (trim, then held)", crossings.CROSSINGS[1].name, None, ["run failed: no"]),
+            ("thd", "channel_filter THD (trim, then held)", crossings.THD_CROSSINGS[0].name,
+             {"thd_dbc": -39.5, "code": 8}, crossings.judge({"thd_dbc": -39.5}, crossings.THD_LIMITS))]
     text = crossings.report(rows, 90.0, 4)
-    assert "2 runs, 1 with a miss" in text
+    assert "3 runs, 2 with a miss" in text
+    assert "thd_dbc -39.5, code 8" in text
     assert unformatted(text) == []
 
 
@@ -86,3 +89,10 @@ def test_noise_record_judges_the_larger_total_in_either_order(ngspice, density):
     text = report.noise_section(results_, "plots")
     assert f"above {settings.NOISE_LIMIT_UVRMS:g} uVrms" in text
     assert "met" not in text.split("list-table")[1]
+
+
+def test_crossings_judge_thd_against_the_specification():
+    assert crossings.THD_LIMITS == {"thd_dbc": (None, -40)}
+    assert crossings.judge({"thd_dbc": -41.0}, crossings.THD_LIMITS) == []
+    assert crossings.judge({"thd_dbc": -39.5}, crossings.THD_LIMITS) == ["thd_dbc -39.5"]
+    assert crossings.judge({}, crossings.THD_LIMITS) == ["thd_dbc not printed"]
