@@ -66,7 +66,8 @@ XJP4 on4 trimb4 vc vc sg13_lv_pmos w=1u l=0.13u ng=1  $ own well at vc
 XPS sum sum vdd vdd sg13_lv_pmos w=20u l=4u ng=20  $ 20 units take the steered current
 
 * Outputs
-* gm_input's output takes less of Ibase and more of the DAC share, and the same current at code 31.
+* gm_input's output takes less of Ibase and more of the DAC share, and at code 31 about the same
+* current as the others (1.5% less).
 * Its Gm follows the code less than the loop cells' because of its larger T, so with the plain law
 * the passband gain fell 2.3 dB from code 0 to 31, and a fast part, trimmed low, had the most gain
 * and the most distortion.

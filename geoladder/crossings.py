@@ -83,11 +83,13 @@ BENCHES = [
 FILTER_LIMITS = {"cutoff_error_pct": bounds("cutoff_held"), "ripple_db": bounds("ripple"),
                  "attenuation_3mhz_db": bounds("attenuation_3mhz")}
 
-# THD of a fast part used cold on the low supply, where the loop cells' pairs have the least headroom
+# THD cold on the low supply, where the loop cells' pairs have the least headroom, for the parts
+# that trim low (bcs passives) and a fast part that trims high
 THD_LIMITS = {"thd_dbc": bounds("thd")}
 THD_CROSSINGS = [
-    Crossing(f"fast MOS, {passives} passives, {COLD:g} C, {LOW:g} V", FAST["process"], passives, COLD, LOW)
-    for passives in (FAST["passives"], SLOW["passives"])
+    Crossing(f"{mos} MOS, {passives} passives, {COLD:g} C, {LOW:g} V", mos, passives, COLD, LOW)
+    for mos, passives in ((FAST["process"], FAST["passives"]), (FAST["process"], SLOW["passives"]),
+                          (SLOW["process"], FAST["passives"]))
 ]
 
 
@@ -186,8 +188,8 @@ def report(results, seconds, workers):
         f"The whole filter was trimmed at {filterbench.TRIM_TEMP:g} C and {filterbench.TRIM_VDD:g} V with the "
         "crossing's models and measured with that code held at the crossing, and "
         f"{len(MISMATCH_SEEDS)} mismatch samples of the same trim bench ran with slow_cold's models at "
-        f"{HOT:g} C and {LOW:g} V. The THD bench of the sign-off ran, trimmed the same way, at fast MOS with "
-        f"either passive corner at {COLD:g} C and {LOW:g} V. None of these runs is part of the sign-off. Each run is judged by the limits "
+        f"{HOT:g} C and {LOW:g} V. The THD bench of the sign-off ran, trimmed the same way, at {COLD:g} C and "
+        f"{LOW:g} V with fast MOS and either passive corner and with slow MOS and bcs passives. None of these runs is part of the sign-off. Each run is judged by the limits "
         "of the sign-off's own rows, read from signoff/channel_filter.toml and its locked limits, where the "
         "bench stands for one (startup, trim_range_low, trim_range_high, cell_gain, cmfb_phase_margin, lowpass, "
         "cutoff_held, ripple, attenuation_3mhz, thd), and by the working bounds of geoladder/crossings.py for the "
