@@ -84,8 +84,9 @@ the loads keep their headroom at 85 C, 1.08 V and the top of the trim range.
 
 A cell delivers Gm·vid/2 into each output, so a capacitor floating between the two sides integrates
 at Gm/(2C), and the floating values are C = g·Gm/(2wp), where wp is the ripple edge (0.8565 MHz).
-Each node also carries about 2 pF of MIM from each side to vss, which makes the node the dominant
-pole of its common-mode loops.
+Each node also carries MIM from each side to vss, 3.07 pF on nodes 1 and 3 (``cells/cap_c1.spice``)
+and 5.11 pF on node 2 (``cells/cap_c2.spice``), which makes the node the dominant pole of its
+common-mode loops.
 
 The degeneration and the resistor of the constant-gm bias are the same composite of short rppd
 segments and about 7% rsil, whose first-order temperature coefficients cancel, so Gm follows 1/R
@@ -128,8 +129,42 @@ the trimmed cutoff lay within 0.89% of 1.0 MHz and the held cutoff within 4.5%. 
 the results table the held cutoff stays within 3.4% at the three corners. The records are renewed
 with the next version.
 
-Note that the input cell follows the code less than the loop cells, so the passband gain moves with
-the trimmed code, from -4.4 dB on a fast part at code 8 to -5.8 dB on a slow part at code 28.
+The passband gain falls by about 1.5 dB over the trim range, because the loop cells' Gm follows the
+code more closely than the input cell's. gm_input's DAC output is given a steeper law than the
+others, so that a part trimmed low (a fast part) does not also get the most gain and the most
+distortion. The ac bench on the extracted core gives this DC gain at each corner's own supply and
+temperature (``signoff sim signoff/channel_filter.toml ac --corner C --at code=0,8,16,24,31
+--samples 0`` at commit 475bb91):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 8
+     - Code 16
+     - Code 24
+     - Code 31
+   * - typical
+     - -4.70 dB
+     - -4.82 dB
+     - -5.17 dB
+     - -5.65 dB
+     - -6.15 dB
+   * - slow_cold
+     - -4.56 dB
+     - -4.63 dB
+     - -4.97 dB
+     - -5.45 dB
+     - -5.97 dB
+   * - fast_hot
+     - -4.80 dB
+     - -4.95 dB
+     - -5.29 dB
+     - -5.74 dB
+     - -6.21 dB
+
+A fast part trimmed to code 8 therefore has about -4.9 dB and a slow part at code 28 about -5.7 dB.
 
 Results
 -------

@@ -188,7 +188,112 @@ Distortion of a fast part in the cold
    The reworked cells have more Gm per current, so a fast part trims to code 4 instead of 8 and its
    pairs run deeper into weak inversion. A 20u loop pair put the trim at code 0 and gave -41.1 dBc
    (``python3 -m geoladder.benches thd --corner fast_hot --temp -20``). The 16u pair and the larger
-   gm_input Rdeg give -42.2 dBc, against -44.1 dBc before the rework. This row now has 2.2 dB left.
+   gm_input Rdeg give -42.2 dBc, against -44.1 dBc before the rework. That run was at fast_hot's own
+   supply of 1.32 V. At 1.08 V the part missed the specification, see the next entry.
+
+Distortion of a fast part at -20 C and 1.08 V (mended)
+   The thd_fast_cold row ran at 1.32 V only, where the extracted core of 900fc66 gave -41.17 dBc. The
+   same part at 1.08 V gave -39.85 dBc against the specification's -40 (``signoff sim
+   signoff/channel_filter.toml thd --corner fast_hot --at temp=-20 --at vdd=1.08 --samples 0``, code 8).
+
+   We split it on the schematic core with each node's extracted capacitance lumped
+   (``benches/blocks/ladder_margins.sp``), which lies within 0.05 dB of the extracted core at that
+   point. Each line below makes one group linear or ideal in a copy of that deck, at fast_hot models,
+   -20 C, 1.08 V and code 8. The copies were not kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Made linear or ideal
+        - THD (dBc)
+      * - nothing
+        - -39.89
+      * - gm_input
+        - -38.01
+      * - the four gyrator cells (G12, G21, G23, G32)
+        - -54.96
+      * - the terminations T1 and T3
+        - -40.23
+      * - all six loop cells, so gm_input alone
+        - -44.91
+      * - gm_input and the terminations, so the gyrators alone
+        - -40.61
+      * - gm_input and the gyrators, so the terminations alone
+        - -46.09
+      * - one loop cell: G12, G21, G23, G32, T1, T3
+        - -41.19, -39.78, -42.38, -42.92, -41.17, -39.68
+      * - the degeneration resistors
+        - -39.89
+      * - the loop cells' cascodes
+        - -41.21
+      * - the loop cells' loads, control devices and CMFB
+        - -39.89
+      * - the loop cells' whole output stack
+        - -41.20
+      * - gm_input's output stack
+        - -39.91
+
+   So the loop cells make the distortion, gm_input's third harmonic partly cancels theirs (at about
+   120 degrees, so a more linear gm_input makes THD worse), and the degeneration plays no part. The
+   cells' own transfer at the same point (``benches/blocks/cell_transfer.sp``, outputs held at vcm)
+   shows why. The loop pair runs at 10.45 uA with gm/Id of 15.5 and T of only 0.19, and its HD3 is
+   -45.1, -44.0 and -42.7 dBc at the peaks it sees at node 1, the output and node 2 (56, 59 and 64 mV).
+   gm_input (gm/Id 23.2, T 1.22) gives -44.8 dBc at its 100 mV. Over the transient the loop pairs'
+   V_DS - V_DS,sat falls from 9.3 to 9.7 mV at the operating point to -13 to -18 mV at the peaks,
+   while the cascodes keep at least 43 mV, the tails 28 mV and the loads and control devices 466 mV.
+   The pair leaves saturation at the peaks, which is what ideal cascodes take away (1.3 dB).
+
+   The low supply costs 1.2 dB in two parts. About 0.8 dB comes from currents that follow vdd
+   (bias_gen's output 2.0% higher at 1.32 V, and vcm_gen's NMOS mirror 14%, which lifts vcm by
+   22 mV). About 0.5 dB comes from the pair's drain: the NMOS of the cascode bias mirror (XR2) has its
+   drain on a node that follows vdd, so at 1.32 V it carries 10% more current into XMD and the pair's
+   margin grows from 9.3 to 15.2 mV.
+
+   Two changes went in (800c4b7). The cascode bias sends 1.5 times XR2's current into a wider XMD
+   (w=0.82u), so the pair gets more of the shared V_GS (15.1 mV at that point, was 9.6). gm_input's
+   trim_dac output takes 8 units of Ibase and 22 of the DAC share instead of 11 and 20, so its current
+   rises more steeply with the code and ends about where it did at code 31. A fast part trims low,
+   and there gm_input now has less gain over the loop cells. The passband gain at typical is -4.70,
+   -4.82, -5.17, -5.66 and -6.15 dB at codes 0, 8, 16, 24 and 31 (was -3.79, -4.37, -4.96, -5.56 and
+   -6.12). On the extracted core the part gives -41.11 dBc at 1.08 V and -42.23 dBc at 1.32 V, still
+   at code 8, and the worst of 10 mismatch samples gives -40.79 and -42.09 dBc (``signoff sim
+   signoff/channel_filter.toml thd --corner fast_hot --at temp=-20 --at vdd=1.08,1.32 --samples 10``).
+   The noise at its worst corner rose from 94.62 to 94.97 uVrms (slow_cold, ``signoff sim
+   signoff/channel_filter.toml noise --samples 0``).
+
+   These levers were tried first, on the schematic core with lumped capacitance, whose THD at that
+   point was -40.07 dBc before the change:
+
+   - gm_input at 12 tail units instead of 13 won 1.4 dB, but the noise rose to 101.3 uVrms.
+   - Two more rppd heads in gm_input's degeneration won 1.2 dB, with noise at 99.4 uVrms.
+   - rhigh for gm_input's degeneration gave -38.96 dBc, because its bcs spread is about -25% against
+     rppd's -10%. The specification also asks for the rsil and rppd composite.
+   - A loop pair of l=2u with 1.8 times the degeneration moved the trim range to 0.764 and 1.227 of
+     code 16, outside both trim range rows.
+   - Narrower loop loads (half, a third, or 256u at l=24u) freed stack headroom and gave 89.1, 86.9
+     and 88.9 uVrms, but cell gain at fast, 85 C, 1.08 V, code 31 fell to 90.5, 72 and 91.2.
+   - Sweeps of XMD and XP1 showed that the pair's margin at -20 C is capped at about 13 to 17 mV,
+     because each millivolt is taken from the cascode at fast, 85 C, 1.08 V, code 31, where the cell
+     gain has the least room.
+   - Laws for gm_input's output (units of Ibase and of the DAC share): 5 and 33 gave -40.86, 8 and 27
+     -40.71, 5 and 25 -39.89 (gm_input starved at low codes), 8 and 22 alone -40.92. The XMD change
+     alone gave -40.56, and with it 7 and 23 gave -41.14, 8 and 22 -41.28 and 9 and 21 -41.19.
+
+   For a fifth-order ladder of the same cells this leaves about 1 dB. The loop cell's HD3 grows by
+   2.4 dB from a 56 to a 64 mV peak, about twice the swing's own growth in dB, as a third-order term
+   does, so every dB of inner-node swing above node 2's 64 mV costs about 2 dB of THD. The pair's
+   margin in the cold cannot grow much more without the cell gain at fast, 85 C. A ladder whose
+   inner nodes swing more needs loop pairs with more degeneration and a trim law refitted to them,
+   or a lower input gain paid for in noise.
+
+Loop cell cascode below V_DS,sat at fast, 85 C, code 0 (a trade kept)
+   The XMD change above hands headroom from the cascode to the pair. The cell bench's margin_mv at
+   fast, 85 C, 1.08 V, code 0 is -42.5 mV (schematic, was -36 mV), with the cell gain there at 122.
+   No row judges that margin. We keep the trade because what it costs shows in rows that are judged:
+   the cell_gain row holds at every corner at codes 0 and 31, and THD on the extracted core at
+   fast_hot, 85 C is -42.85 dBc at code 0 and -48.72 dBc at the trimmed code 8 at 1.08 V, and -44.07
+   and -50.13 dBc at 1.32 V. Those four figures come from the thd bench's transient on the extracted
+   core of 3a52aa3, run at the fixed code without its trim for code 0.
 
 Bias and trim
 -------------

@@ -7,7 +7,10 @@ runs (V1 to V5), and the headroom rework that answers V1 was itself reviewed bef
 from the specification and the changed plan alone, by hand calculation on single kit devices (H1 to H6).
 The drawn core and the model were then read again (W1 to W10), and the plan for the noise work was
 reviewed from the specification, the architecture and that plan alone, by hand calculation and single-cell
-runs without extracted parasitics (N1 to N6). Each finding below gives the failing case, what it would have broken,
+runs without extracted parasitics (N1 to N6). The landed filter was read once more (W11 to W16), and
+the change that mends W11 was reviewed from the specification, the architecture and its plan alone,
+with runs of the cells' schematics and of the filter on the extracted core at the corners and at
+crossings of MOS and passive corners (D1 to D9). Each finding below gives the failing case, what it would have broken,
 the fix that is now in the design, and the bench or row of ``signoff/channel_filter.toml`` that covers
 it. No limit of the specification was eased by any fix.
 
@@ -291,6 +294,115 @@ it. No limit of the specification was eased by any fix.
      - a plan gap and a wrong comment
      - Both cells redrawn with the folded core and the comment narrowed to the loop cell.
      - ``signoff/ladder_core.toml`` (DRC, LVS, extraction)
+   * - W11
+     - A fast part (fast MOS, bcs passives) trimmed at 27 C to code 8 and used at -20 C and 1.08 V gave
+       -39.85 dBc on the extracted core of 900fc66. thd_fast_cold ran at 1.32 V only (-41.17 dBc),
+       and the datasheet claimed 1.2 dB of margin.
+     - a row of the specification missed at a legal point
+     - The split (design notes) put the distortion in the loop cells' pairs, which leave saturation at
+       the signal peaks. The cascode bias gives the pair more of its V_GS, and gm_input's DAC output
+       follows the code more steeply, so a part trimmed low has less input gain. -41.11 dBc at 1.08 V
+       and -42.23 dBc at 1.32 V, worst of 10 mismatch samples -40.79 dBc.
+     - rows ``thd_fast_cold`` (now at 1.08 and 1.32 V) and ``thd_fast_cold_mismatch`` (10 samples);
+       THD cases of ``make crossings``
+   * - W12
+     - The trim step over mismatch ran only at typical, and slow_cold's nominal step was 2.379%.
+     - risk to trim_step_mismatch at the corner with the least room
+     - A project row at slow_cold with 8 samples. It gives 2.48% at worst (sample 5) against 2.5, and
+       2.36% without mismatch, so the law was not refitted. That margin is thin, and a later change of
+       the DAC or the loop cells must keep this row in view.
+     - row ``trim_step_mismatch_slow_cold``
+   * - W13
+     - The loop cell's cascode margin (the cell bench's margin_mv, -35 mV at fast, 85 C, code 0) was
+       judged by no row.
+     - a known margin below zero, unjudged
+     - Written down as a trade in the design notes. After the THD change it is -42.5 mV there (cell gain
+       122), and THD on the extracted core at fast_hot, 85 C is -42.85 dBc at code 0 and -48.72 dBc
+       at the trimmed code (1.08 V).
+     - row ``cell_gain`` at codes 0 and 31; the design notes
+   * - W14
+     - The datasheet gave about 2 pF of grounded MIM a side where the array netlists hold 3.07 and
+       5.11 pF, CMRR of at least 62.1 dB where its table gave 61.89 dB, and a THD margin of 1.2 dB that
+       was not there at 1.08 V.
+     - a document's figures did not match their source
+     - Each number of the datasheet now names the netlist or the run it comes from, and the figures
+       were taken again from the clean-clone sign-off run and the netlists.
+     - reading of the datasheet against ``cells/`` and the run's table
+   * - W15
+     - The pending row crossing_cell_gain_slow_bcs said the part trims to about code 8, while the
+       crossings showed code 12 for every slow-MOS, bcs crossing.
+     - a pending row's reason was wrong
+     - The cell bench at that crossing at code 12 gives a gm_cell gain of 154.5 at 85 C and 1.08 V and
+       at least 154.5 at -20 and 85 C and 1.08 and 1.32 V. At code 31 it gives 93.5, which stays on
+       the pending list with the corrected reason.
+     - the crossings runner's cell bench at slow MOS, bcs passives, codes 12 and 31; ``signoff/pending``
+   * - W16
+     - The long records were of an older design.
+     - a document's figures did not name the design they came from
+     - ``make records`` ran again on the core of this change, and every long record names that run.
+     - ``doc/records.rst``
+   * - D1
+     - Review of the THD change: with three mismatch samples at fast MOS, bcs passives, -20 C, 1.08 V
+       the worst read -40.98 dBc, so the margin of the nominal -41.11 dBc hides the spread.
+     - risk to thd_fast_cold over mismatch
+     - The mismatch row at that point was added with 10 samples. Its worst is -40.79 dBc, met with
+       0.79 dB to spare, short of the 1 dB aimed at.
+     - row ``thd_fast_cold_mismatch``
+   * - D2
+     - The change takes V_DS from the loop cascode at every temperature. At 85 C, 1.08 V the cascode is
+       below V_DS,sat on fast silicon at every code (-42.5 mV at code 0, -12.3 mV at code 31) and on
+       typical silicon up to code 8 (-9.5 mV at code 0, +4.0 mV at code 16). The least cell gain falls
+       from 101.2 to 101.0.
+     - cell_gain met with 1% of margin
+     - Kept, since the gain and THD rows at 85 C hold (W13). A split of the pair's V_GS that follows
+       temperature would return the cascode's headroom where the pair does not need it.
+     - row ``cell_gain``; the cell bench's margin_mv
+   * - D3
+     - At slow MOS, bcs passives, 85 C, 1.08 V, code 31, the cell gain is 93.5 (was 93.7), and the
+       pending row still quoted 93.7.
+     - a pending row's figure was stale
+     - Pending row updated (W15).
+     - ``signoff/pending``
+   * - D4
+     - The least CMFB phase margin is 59.8 degrees at fast MOS, bcs passives, -20 C, 1.32 V, code 31,
+       a point that no row ran, below the architecture's budget of 60 degrees at node 1.
+     - met with 4.8 degrees of margin, unjudged
+     - A project row runs fast_hot's models at -20 C, both supplies, codes 0 and 31.
+     - row ``cmfb_phase_margin_fast_cold``
+   * - D5
+     - Noise reads as the plan predicted: 85.4 uVrms at fast_hot, 86.4 at fast MOS and 1.08 V, 95.0 at
+       slow_cold, 85.2 at slow MOS with bcs passives (85 C each).
+     - none
+     - None needed.
+     - rows ``noise`` and ``noise_stretch``
+   * - D6
+     - Slow MOS with bcs passives at -20 C and 1.08 V trims to code 12 and gives -42.0 dBc, the
+       second-worst THD found, and no row runs it.
+     - THD with 2 dB of margin at an unjudged crossing
+     - Added to the THD cases of ``make crossings``. The sign-off's corners fix the passives with the
+       MOS corner, so a row there would need a corner of its own, which every row would then run.
+     - ``doc/crossings.rst``
+   * - D7
+     - The other stacks over 60 schematic points: loop pair at least 8.5 mV (fast MOS, wcs passives,
+       -20 C, 1.08 V, code 0, a part that trims to code 25), loop tails 13.1 mV, loop loads 135 mV,
+       gm_input loads 41.8 mV and gm_input's pair 42.3 mV.
+     - none
+     - None needed. gm_input's pair at fast, 85 C, code 0 falls from 59.6 to 49.3 mV.
+     - the cell bench's margin figures
+   * - D8
+     - trim_dac's comment said gm_input's output carries the same current as the others at code 31.
+       It carries 1.5% less.
+     - a wrong comment
+     - Comment corrected.
+     - reading
+   * - D9
+     - With mismatch samples the cell bench reads gains as low as 56 for both the old and new cell,
+       because its node has no DC feedback and the cell's offset times its gain drives one output
+       down.
+     - a bench that cannot take mismatch
+     - The cell_gain row stays without samples. A mismatch figure of the cell gain needs a bench that
+       closes the node at DC, which is not built.
+     - reading
 
 State in the sign-off runs of commits 4260d03 and acfc678 (the same table) by ``.ci/run`` on a clean clone (ladder core drawn
 folded and extracted, bias, DAC and vcm generator schematic). R1 and the 18.4 um capacitor unit give
