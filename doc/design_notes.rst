@@ -173,6 +173,19 @@ Common-mode latch of the ladder
    at slow_cold and typical at 3 codes, and the 32-code sweeps at slow_cold and fast_hot, every
    operating point now converges directly to the intended state.
 
+Unstable operating point in the long records' cutoff sweep
+   The records of 475bb91 show code 19 at slow_cold models, -20 C, 1.32 V with a cutoff of 0.43 MHz,
+   -11 dB of gain and 2.24 dB of ripple, and codes 21, 22 and 24 slightly off. That sweep solves each
+   code's operating point from the start, and at code 19 it found node 1 at 127 mV and the output at
+   200 mV above vcm, with node 2 208 mV below, the latch pattern above. A transient started from that
+   very point, with nothing to disturb it, leaves it within 0.1 us and settles at the intended state
+   (node 2 from 0.365 V to 0.479 V after 0.5 us and 0.579 V after 20 us, vcm 0.573 V), so it is an
+   unstable equilibrium that the solver happened to land on, not a state the filter holds. The latch
+   bench at that point and code 19 also settles, in 22.0 us (``signoff sim signoff/channel_filter.toml
+   latch --corner slow_cold --at vdd=1.32 --at code=19 --samples 0``). The record is left as it ran.
+   The sign-off's dac bench goes straight to gmin stepping and its sweeps at every corner and sample
+   stayed monotonic.
+
 Control devices at l=6u cost phase margin
    Longer control devices (w=48u l=6u) lowered their gds and raised the cell gain by about 1%, but their
    gate capacitance on ctrlg brought the common-mode phase margin at fast_hot code 0 down to 43 to 49
@@ -377,6 +390,12 @@ Capacitor unit against the ends of the trim range
    that became a14dcb7). The price is at the top of the range: over ten mismatch samples with
    slow_cold's models (``make crossings`` at a14dcb7) two trim to code 31, and the lower of them
    reaches only 0.979 MHz there, 2.1% short of 1.0 MHz and inside the 3% of the trim row.
+   The long records of 475bb91 ran 100 such samples (held at 85 C and 1.08 V). One of them, seed 26,
+   stops at code 31 at 0.966 MHz, 3.37% short and outside the 3%, and the others trim within 2.5%.
+   Code 31 of a nominal slow part lies 4.6% above 1.0 MHz (1.046 MHz at 27 C and 1.2 V), while
+   mismatch spreads the cutoff by about 3% (one sigma, the dac bench's mismatch samples at
+   slow_cold). A wider range costs a code at the bottom, where a fast part loses THD, so this stays
+   on the pending list.
 
 Operating point of 50 s on the extracted core
    The sense resistors were first drawn as serial PCell segments of 40 um, and Magic extracts each
@@ -446,6 +465,11 @@ These are tool traps, kept here because each one first showed up as a wrong figu
   core), where the two agree within 0.4% at every trimmed code, prints both, and judges the larger.
   The gap is a row of its own (noise_integral_agreement, at most 2%), so a grid that stops serving
   fails.
+- wrdata prints 11 significant digits by default. Under the planted swap of vcm_gen's buffer inputs
+  the start-up run at slow_cold, code 31 took steps of about 1e-14 s near 293 us, which printed as
+  equal times, so the reader refused the record and the sign-off did not count the fault as caught
+  (clean-clone CI run of 3902ab1). The start-up and latch benches set ``numdgt=15``, and with it the
+  same run reads 80 us, not settled.
 - ``meas`` does not take ``vdb(outp,outn)``. The benches form ``db(v(outp)-v(outn))`` with ``let``.
 - A plot name cannot be followed by a dot inside ``$name`` substitution. Write ``{$name}.vector``.
 - PSP gives V_DS and V_DS,sat of a PMOS as positive numbers, so the margin is ``vds - vdss`` for
