@@ -4,7 +4,7 @@ channel_filter datasheet
 The channel_filter is a fully differential third-order Chebyshev gm-C low-pass for the zero-IF
 baseband of a low-power receiver on IHP SG13G2. It has 0.5 dB of ripple and a -3 dB cutoff of
 1.0 MHz after a production trim, runs from 1.08 to 1.32 V and from -20 to 85 C, and uses sg13_lv
-devices only. It is built for low input-referred noise, 82 to 95 uVrms from 1 kHz to 1 MHz at 85 C
+devices only. It is built for low input-referred noise, 85 to 95 uVrms from 1 kHz to 1 MHz at 85 C
 over the three corners, because noise in the baseband sets the receiver's sensitivity.
 
 Every figure below comes from ngspice with the ladder core drawn and extracted (capacitance only) and
@@ -67,8 +67,8 @@ How it works
 The filter simulates a doubly terminated LC ladder with g1 = g3 = 1.596 and g2 = 1.097. The
 inductor becomes a gyrator (G21 and G12 with C2), and the two terminations become transconductors
 that read their own node (T1 and T3). The input cell Gin only sets the passband gain. With Gin equal
-to the terminations it would be -6.0 dB, and the built Gin gives -5.0 dB at the typical corner and
-code 16 and -5.1 dB at the trimmed code 18.
+to the terminations it would be -6.0 dB, and the built Gin gives -5.2 dB at the typical corner and
+code 16 (the table under production trim below).
 
 Each loop transconductor (gm_cell) is an NMOS pair with split source degeneration, NMOS cascodes and
 long PMOS loads. The input cell (gm_input) has a wide, long pair with about three times the loop
@@ -97,7 +97,7 @@ the 32 codes.
 .. image:: plots/response_corners.png
 
 The response at each corner at codes 0, 16 and 31 and at the code that the production trim picks
-(``make response`` on the extracted core of commit a14dcb7). The trimmed curve is drawn at the
+(``make response`` on the extracted core of commit 4abfdd7). The trimmed curve is drawn at the
 corner's own supply and temperature with the code found at 27 C and 1.2 V.
 
 Production trim
@@ -107,27 +107,30 @@ The test floor trims at 27 C and 1.2 V. The procedure (``geoladder/trim.py``) me
 at codes 0, 16 and 31, fits ln f as a quadratic in the code, measures the predicted code and its
 neighbours, and then keeps measuring outward until the nearest measured code and a measured
 neighbour lie on either side of 1.0 MHz. It keeps the measured code nearest 1.0 MHz and holds it over
-supply and temperature. Each of the 25 trims in the sign-off run took five or six measurements, and the 100 mismatch
-samples of the long records took three to six (a sample whose target lies above code 31 stops after
-the three fit codes). The search stops at twelve measurements and says so in its
-record.
+supply and temperature. Each of the 25 trims of the trim bench in the sign-off run took six measurements. A part whose
+target lies above code 31 stops after the three fit codes, and the search stops at twelve
+measurements and says so in its record.
 
 For example, a typical part measures about 0.70, 0.96 and 1.23 MHz at codes 0, 16 and 31 and settles
-at code 18 (0.993 MHz). A fast part with bcs passives trims to code 8 and a slow part with wcs
+at code 18 (0.994 MHz, ``make response`` at 4abfdd7). A fast part with bcs passives trims to code 8 and a slow part with wcs
 passives to code 28 (sign-off run of the results table). The capacitor unit is sized so that code 16
 sits about 4% below 1.0 MHz at typical, because a fast part's loop pairs sit deep in weak inversion
-at the lowest codes, and each code lost there costs about 0.75 dB of THD in the cold.
+at the lowest codes, and each code lost there costs THD in the cold (about 0.75 dB a code on the
+design before the THD rework, see the design notes).
 
 .. image:: plots/records_cutoff.png
 
 The cutoff of all 32 codes at each corner, with the band 0.97 to 1.03 MHz, from ``make records`` at
-commit 833c7e3. That run predates the scaled input cell, the 18.4 um capacitor unit and the folded
-core, so its parts held codes 17, 27 and 7 instead of 18, 28 and 8. There a typical part held its
-code within 2.6% over supply and temperature, a slow part within 2.9% and a fast part within 3.1%,
-and over 100 mismatch samples with slow_cold's models, trimmed at 27 C and held at 85 C and 1.08 V,
-the trimmed cutoff lay within 0.89% of 1.0 MHz and the held cutoff within 4.5%. In the sign-off run of
-the results table the held cutoff stays within 3.4% at the three corners. The records are renewed
-with the next version.
+commit 475bb91. A typical part holds its code 18 within 2.9% over supply and temperature, a slow
+part its code 28 within 3.3% and a fast part its code 8 within 2.5%. In the sign-off run of the
+results table the held cutoff stays within 3.3% at the three corners. In that record's sweep at
+slow_cold, -20 C and 1.32 V, code 19 reads 0.43 MHz with 2.2 dB of ripple, because the operating
+point solver landed on an unstable equilibrium that a transient leaves within 0.1 us (design notes).
+
+Over 100 mismatch samples with slow_cold's models, trimmed at 27 C and 1.2 V and held at 85 C and
+1.08 V, the trim picks codes 26 to 31, and 99 samples trim within 2.5% of 1.0 MHz. One sample (seed
+26) runs out of range at code 31 and trims 3.37% low, outside the 3% of the trim row, and it is
+listed as open in ``signoff/pending``. The held cutoff lies within 4.7% in every sample (same run).
 
 The passband gain falls by about 1.5 dB over the trim range, because the loop cells' Gm follows the
 code more closely than the input cell's. gm_input's DAC output is given a steeper law than the
@@ -169,8 +172,7 @@ A fast part trimmed to code 8 therefore has about -4.9 dB and a slow part at cod
 Results
 -------
 
-The table is spec/table.md of the sign-off run of commit acfc678 by ``.ci/run`` on a clean clone
-(the run of 4260d03 gave the same table),
+The table is spec/table.md of the sign-off run of commit 4abfdd7 by ``.ci/run`` on a clean clone,
 with its margin to each limit added by ``geoladder/results.py``. A positive margin is the
 distance inside the limit, in the row's unit. Where names the worst corner and the conditions
 changed from it, and the trimmed code is the one the production trim picked at 27 C and 1.2 V. signoff
@@ -180,7 +182,7 @@ compares the behavioural model with the transistors.
 
 .. results start
 
-.. Generated by geoladder/results.py from the spec/table.md of the clean-clone .ci/run of commit acfc678; do not edit.
+.. Generated by geoladder/results.py from the spec/table.md of the clean-clone .ci/run of commit 4abfdd7; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -194,136 +196,136 @@ compares the behavioural model with the transistors.
      - Status
    * - Cutoff (-3 dB) at trim code 16, typical corner
      - at least 0.9, at most 1.1
-     - 0.9591
+     - 0.9596
      - MHz
      - typical code=16
-     - 0.05913
+     - 0.05959
      - met on the schematic
    * - Cutoff (-3 dB) at trim code 16, untrimmed, every corner
      - at least 0.7, at most 1.4
-     - 0.79
+     - 0.7885
      - MHz
      - slow_cold code=16
-     - 0.09
+     - 0.08849
      - met on the schematic
    * - Cutoff error from 1.0 MHz after trim at 27 C
      - at most 3
-     - 0.7245
+     - 0.5745
      - %
-     - fast_hot temp=27 vdd=1.2
-     - 2.276
+     - typical temp=27 vdd=1.2
+     - 2.425
      - met on the schematic
    * - Cutoff error from 1.0 MHz with the 27 C code held over supply and temperature
      - at most 10
-     - 3.36
+     - 3.335
      - %
      - slow_cold temp=85 vdd=1.08
-     - 6.64
+     - 6.665
      - met on the schematic
    * - Passband ripple at the trimmed code
      - at most 1
-     - 0.6333
+     - 0.632
      - dB
      - fast_hot temp=85 vdd=1.32
-     - 0.3667
+     - 0.368
      - met on the schematic
    * - Passband ripple at the trimmed code, mismatch samples
      - at most 1
-     - 0.625
+     - 0.6339
      - dB
-     - typical sample 10
-     - 0.375
+     - typical sample 8
+     - 0.3661
      - met on the schematic
    * - Attenuation at 3 MHz relative to DC at the trimmed code
      - at least 26
-     - 34.29
+     - 34.2
      - dB
      - slow_cold temp=-20 vdd=1.32
-     - 8.286
+     - 8.204
      - met on the schematic
    * - Integrated input-referred noise, 1 kHz to 1 MHz, at 85 C
      - at most 150
-     - 94.62
+     - 94.97
      - uVrms
      - slow_cold temp=85
-     - 55.38
+     - 55.03
      - met on the schematic
    * - Integrated input-referred noise, stretch goal
      - at most 100
-     - 94.62
+     - 94.97
      - uVrms
      - slow_cold temp=85
-     - 5.383
+     - 5.031
      - met on the schematic (stretch)
    * - THD at 200 mVppd and 200 kHz
      - at most -40
-     - -48.67
+     - -48.7
      - dBc
      - slow_cold
-     - 8.668
+     - 8.7
      - met on the schematic
    * - THD at 200 mVppd and 200 kHz, mismatch samples
      - at most -40
-     - -49.86
+     - -50.14
      - dBc
      - typical sample 4
-     - 9.859
+     - 10.14
      - met on the schematic
    * - Common-mode feedback phase margin, worst ladder node
      - at least 55
-     - 60.82
+     - 60.7
      - deg
      - fast_hot code=31
-     - 5.82
+     - 5.702
      - met on the schematic
    * - Time from the supply ramp's end until bias and output common mode settle
      - at most 50
-     - 31.32
+     - 31.19
      - us
      - slow_cold code=0
-     - 18.68
+     - 18.81
      - met on the schematic
    * - Supply power at the highest trim code, typical corner
      - at most 1
-     - 0.7515
+     - 0.7502
      - mW
      - typical code=31
-     - 0.2485
+     - 0.2498
      - met on the schematic
    * - Largest cutoff step between adjacent trim codes
      - at most 2.5
-     - 2.379
+     - 2.361
      - %
      - slow_cold
-     - 0.1211
+     - 0.1391
      - met on the schematic
    * - Largest cutoff step between adjacent trim codes, mismatch samples
      - at most 2.5
-     - 2.334
+     - 2.31
      - %
      - typical sample 5
-     - 0.166
+     - 0.1897
      - met on the schematic
    * - Cutoff at code 0 over the cutoff at code 16, typical corner
      - at most 0.75
      - 0.7333
      - 
      - typical
-     - 0.01673
+     - 0.01668
      - met on the schematic
    * - Cutoff at code 31 over the cutoff at code 16, typical corner
      - at least 1.25
      - 1.287
      - 
      - typical
-     - 0.0369
+     - 0.0374
      - met on the schematic
    * - Verilog-A model cutoff against the transistors' cutoff
      - at most 3
-     - 0.4574
+     - 0.504
      - %
-     - slow_cold
-     - 2.543
+     - typical
+     - 2.496
      - met on the schematic
    * - Cutoff error from 1.0 MHz after automatic tuning, typical corner
      - at most 3
@@ -383,45 +385,66 @@ compares the behavioural model with the transistors.
      - not measured
    * - THD at 200 mVppd and 200 kHz, fast part trimmed at 27 C and used at -20 C
      - at most -40
-     - -41.17
+     - -41.11
      - dBc
-     - fast_hot temp=-20
-     - 1.17
+     - fast_hot temp=-20 vdd=1.08
+     - 1.111
+     - met on the schematic
+   * - THD at 200 mVppd and 200 kHz, fast part trimmed at 27 C and used at -20 C, mismatch samples
+     - at most -40
+     - -40.79
+     - dBc
+     - fast_hot temp=-20 vdd=1.08 sample 4
+     - 0.794
+     - met on the schematic
+   * - Largest cutoff step between adjacent trim codes, slow corner at -20 C, mismatch samples
+     - at most 2.5
+     - 2.482
+     - %
+     - slow_cold sample 5
+     - 0.0175
      - met on the schematic
    * - Gap between ngspice's inoise_total and the integral of the input-referred density, 1 kHz to 1 MHz, at 85 C
      - at most 2
-     - 0.3546
+     - 0.3543
      - %
      - slow_cold temp=85
-     - 1.645
+     - 1.646
      - met on the schematic
    * - Differential gain (Gm over output conductance) of the loop transconductor gm_cell, on its schematic, with CMFB closed and next-stage load
      - at least 100
-     - 101.2
+     - 101
      - 
      - fast_hot code=31 temp=85 vdd=1.08
-     - 1.2
+     - 1.02
+     - met on the schematic
+   * - Common-mode feedback phase margin, worst ladder node, fast corner at -20 C
+     - at least 55
+     - 59.81
+     - deg
+     - fast_hot code=31 temp=-20 vdd=1.32
+     - 4.808
      - met on the schematic
    * - Time from release until the filter, started with node 2 held at 0.2 V, settles to the intended operating point
      - at most 50
-     - 22.29
+     - 22.5
      - us
      - slow_cold code=0
-     - 27.71
+     - 27.5
      - met on the schematic
    * - Differential gain over the gain from the source's common mode to the differential output, 1 MHz, code 16, no mismatch
      - at least 50
-     - 61.89
+     - 61.74
      - dB
      - slow_cold
-     - 11.89
+     - 11.74
      - met on the schematic
    * - Differential gain over the gain from vdd to the differential output, 1 MHz, code 16, no mismatch
      - at least 50
-     - 59.65
+     - 59.48
      - dB
      - typical
-     - 9.648
+     - 9.475
      - met on the schematic
 
 .. results end
@@ -434,8 +457,8 @@ at 200 points a decade with flicker noise included, and judges the larger of ngs
 inoise_total and our own integral of the input-referred density. The two agree within 0.36% on this
 grid. ngspice refers both ends of each step through the gain at its upper end, which reads high
 where the gain falls inside the band, by 3.4% at 20 points a decade on a trimmed part and by 13% at
-code 0. In the sign-off run of the results table the noise is 87.6 uVrms at typical (code 18),
-94.6 at slow_cold (code 28) and 82.1 at fast_hot (code 8), all within the 100 uVrms stretch goal.
+code 0. In the sign-off run of the results table the noise is 89.0 uVrms at typical (code 18),
+95.0 at slow_cold (code 28) and 85.4 at fast_hot (code 8), all within the 100 uVrms stretch goal.
 
 ngspice's per-device totals at slow_cold, 85 C and code 27 put 58% of the MOS noise power in the loop
 cells' PMOS loads, 21% in their CMFB control devices and 21% in the pairs, with flicker noise at 3.9%
@@ -445,24 +468,30 @@ lowers all of it together.
 .. image:: plots/records_noise.png
 
 Input-referred and output noise density at the typical corner and 85 C, at five codes, from
-``make records`` at commit 833c7e3, before the input cell was scaled. Flicker noise of the input
-pairs sets the density below about 20 kHz there.
+``make records`` at commit 475bb91. The integrated input noise falls from 120 uVrms at code 0 to
+86 uVrms at code 31, because the cutoff of a low code lies inside the band and the gain there is
+lower. Flicker noise of the input pairs sets the density below about 20 kHz.
 
 Linearity
 ---------
 
 In the sign-off run of the results table THD at 200 mVppd and 200 kHz is -48.7 dBc at the worst
-corner (slow_cold) and -49.9 dBc over the mismatch samples. The hardest case is a fast part trimmed at
-27 C and used at -20 C (row thd_fast_cold): -41.2 dBc at code 8. Its loop pairs sit deep in weak
-inversion, and on transistors THD moves by about 0.75 dB a code there.
+corner (slow_cold) and -50.1 dBc over the mismatch samples at typical. The hardest case is a fast
+part trimmed at 27 C and used at -20 C (rows thd_fast_cold and thd_fast_cold_mismatch): at code 8
+it gives -41.1 dBc at 1.08 V and -42.2 dBc at 1.32 V, and -40.8 dBc at worst over 10 mismatch
+samples. There the loop cells' pairs, deep in weak inversion, leave saturation at the signal peaks.
+The design notes give the split of the distortion between the cells. Outside the sign-off's
+corners, slow MOS with bcs passives at -20 C and 1.08 V trims to code 12 and gives -42.0 dBc
+(``make crossings`` at 475bb91).
 
 .. image:: plots/records_thd.png
 
 THD against amplitude at 200 kHz and against frequency at 200 mVppd, at the trimmed code, from
-``make records`` at commit 833c7e3, before the input cell was scaled. At 200 mVppd and 200 kHz that
-design gave -51.5 dBc on a typical part and -43.6 dBc on a fast, cold part, and the scaled input cell
-costs about 2.5 dB of that. Above 200 kHz the filter attenuates the harmonics themselves, so the
-figure there understates the distortion inside the ladder.
+``make records`` at commit 475bb91. At 200 mVppd and 200 kHz it gives -50.2 dBc on a typical part
+(27 C, 1.2 V, code 18) and -42.2 dBc on a fast part at -20 C and 1.32 V (code 8). The typical part
+passes -40 dBc up to 300 mVppd (-42.8 dBc) and the fast, cold part only up to 200 mVppd (-34.5 dBc
+at 300 mVppd). Above 200 kHz the filter attenuates the harmonics themselves, so the figure there
+understates the distortion inside the ladder.
 
 Behavioural model
 -----------------
@@ -475,10 +504,10 @@ at each corner and code, biased through the real bias_gen, trim_dac and vcm_gen,
 capacitances from the extracted core. It builds the ladder of models with the same source and load
 and compares its cutoff with the transistors' at codes 0, 16 and 31.
 
-In the sign-off run of the results table the model's cutoff lies within 0.46% of the transistors'
+In the sign-off run of the results table the model's cutoff lies within 0.50% of the transistors'
 (worst of codes 0, 16 and 31 at the three corners), against the specification's 3%. The plot and the
 comparison over all 32 codes, THD and noise in ``doc/records.rst`` come from ``make records`` at
-commit 833c7e3, where the model stayed within 0.4% of the transistors at every code. The model
+commit 475bb91, where the model stayed within 0.54% of the transistors at every code. The model
 carries no mismatch.
 
 .. image:: plots/records_model.png
@@ -491,16 +520,20 @@ Layout
 The ladder core is drawn by ``layout/ladder_core.py`` from the kit's PCells in two rows that face
 one routing channel: gm_input and four loop cells below, and C1, C2, two loop cells and C3 above.
 Every figure of this datasheet's results table comes from this folded core. It measures 1304 um by 483 um, has zero DRC errors, an LVS match and no antenna violation, and carries
-35.2 pF of extracted wiring capacitance in all. Each node's p and n sides are drawn as twins, and
-their wiring capacitance to the rest of the core differs by at most 0.52%. Without mismatch, the
-filter on this core rejects the source's common mode by at least 62.1 dB and the supply by at least
-59.7 dB at 1 MHz over the three corners.
+35.4 pF of extracted wiring capacitance in all (the sum of the extracted netlist's C elements). Each node's p and n sides are drawn as twins, and
+their wiring capacitance to the rest of the core differs by at most 0.51%. Without mismatch, the
+filter on this core rejects the source's common mode by at least 61.7 dB and the supply by at least
+59.5 dB at 1 MHz over the three corners (rows cmrr and psrr of the results table).
 
 Known limits of this version
 ----------------------------
 
 - The input cell has no cascode, so its own gain (Gm over output conductance) is only 19 to 40. Node 1
   is terminated, and this adds about 3% to the termination, which the ripple figures include.
-- A fast part used in the cold keeps 1.2 dB of THD margin at 200 mVppd, because the input gain that
-  brings the noise under 100 uVrms also raises the loop cells' swing.
-- The long records (``doc/records.rst``) and their plots come from the design before this one.
+- A fast part used at -20 C and 1.08 V keeps 1.1 dB of THD margin at 200 mVppd, and 0.8 dB over 10
+  mismatch samples, because the input gain that brings the noise under 100 uVrms also raises the
+  loop cells' swing.
+- A slow part with unusual mismatch can run out of trim range at code 31 (1 of 100 samples of the
+  long records, 3.37% low).
+- The loop cell's gain falls to 93.5 at slow MOS with bcs passives, 85 C, 1.08 V, code 31, a crossing
+  that trims to code 12, where the gain is at least 154 (``doc/crossings.rst``).

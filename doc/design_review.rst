@@ -404,18 +404,20 @@ it. No limit of the specification was eased by any fix.
        closes the node at DC, which is not built.
      - reading
 
-State in the sign-off runs of commits 4260d03 and acfc678 (the same table) by ``.ci/run`` on a clean clone (ladder core drawn
-folded and extracted, bias, DAC and vcm generator schematic). R1 and the 18.4 um capacitor unit give
-0.959 MHz at typical code 16. R2 and V1 give ripple of at most 0.633 dB over every supply and
-temperature crossing of the three corners, and the held cutoff stays within 3.4%. The cell bench
-(schematic) gives gm_cell a gain of 101.2 to 313.7 at all 24 of its conditions (W5), and the slow MOS,
-bcs passives crossing at code 31 gives 93.7, which stands on the pending list. R3 and N1 give at least
-60.8 degrees at every node and corner. R4 gives steps of at most 2.38% (2.33% over the mismatch
-samples) and ratios of 0.733 and 1.287. R5 gives -48.7 dBc at the worst corner and -49.9 dBc over the
-samples, R6 and W3 82.1 to 94.6 uVrms against the stretch row's 100, S1, H3 and N2 -41.2 dBc, and V2's
-start-up settles to the intended point within 31.3 us, while the planted swap of vcm_gen's buffer
-inputs fails the startup row. W5's released latch settles within 22.3 us, W4's two noise integrals
-agree within 0.36%, and V6's model lies within 0.46% of the transistors. The signoff run of
-``signoff/ladder_core.toml`` gives W1's twins within 0.52% and W2's area at 0.630 mm2, and W1's
-rejection is at least 61.9 dB of common mode and 59.6 dB of supply at 1 MHz. The crossings are in
-``doc/crossings.rst``.
+State in the sign-off run of commit 4abfdd7 by ``.ci/run`` on a clean clone (ladder core drawn folded
+and extracted, bias, DAC and vcm generator schematic). R1 and the 18.4 um capacitor unit give
+0.960 MHz at typical code 16. R2 and V1 give ripple of at most 0.632 dB over every supply and
+temperature crossing of the three corners, and the held cutoff stays within 3.3%. The cell bench
+(schematic) gives gm_cell a gain of 101.0 to 312.0 at all 24 of its conditions (W5, D2), and the slow
+MOS, bcs passives crossing at code 31 gives 93.5, which stands on the pending list (W15). R3, N1 and D4
+give at least 60.7 degrees at every node and corner and 59.8 degrees at fast MOS and -20 C. R4 and W12
+give steps of at most 2.36% (2.31% over the typical mismatch samples and 2.48% over those at
+slow_cold) and ratios of 0.733 and 1.287. R5 gives -48.7 dBc at the worst corner and -50.1 dBc over
+the samples, W11 and D1 -41.1 dBc at fast MOS, -20 C, 1.08 V (-42.2 dBc at 1.32 V, -40.8 dBc over 10
+samples), R6 and W3 85.4 to 95.0 uVrms against the stretch row's 100, and V2's start-up settles to
+the intended point within 31.2 us, while the planted swap of vcm_gen's buffer inputs fails the
+startup row. W5's released latch settles within 22.5 us, W4's two noise integrals agree within
+0.36%, and V6's model lies within 0.50% of the transistors. The signoff run of
+``signoff/ladder_core.toml`` gives W1's twins within 0.51% and W2's area at 0.630 mm2, and W1's
+rejection is at least 61.7 dB of common mode and 59.5 dB of supply at 1 MHz. The crossings are in
+``doc/crossings.rst`` (``make crossings`` at 475bb91).
