@@ -325,8 +325,9 @@ it. No limit of the specification was eased by any fix.
        5.11 pF, CMRR of at least 62.1 dB where its table gave 61.89 dB, and a THD margin of 1.2 dB that
        was not there at 1.08 V.
      - a document's figures did not match their source
-     - Each number of the datasheet now names the netlist or the run it comes from, and the figures
-       were taken again from the clean-clone sign-off run and the netlists.
+     - The MIM, rejection, noise, THD, trim and model figures of the datasheet were taken again from
+       the array netlists, the clean-clone sign-off run of 4abfdd7, the records of 475bb91 and the
+       ac bench's runs, and each names its source. The THD margin is now 1.1 dB at 1.08 V.
      - reading of the datasheet against ``cells/`` and the run's table
    * - W15
      - The pending row crossing_cell_gain_slow_bcs said the part trims to about code 8, while the
