@@ -7,8 +7,6 @@
 Vcode code_at 0 {code}
 
 .control
-* Full precision, so that the shortest steps print as distinct times
-set numdgt=15
 save v(vcm) v(xdut.xcore.n1p) v(xdut.xcore.n1n) v(xdut.xcore.n2p) v(xdut.xcore.n2n) v(outp) v(outn) i(vdd) v(code_at)
 tran 20n 60u 0 50n
 let error1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2 - v(vcm)

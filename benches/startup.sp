@@ -15,8 +15,6 @@ Vcode code_at 0 {code}
 .option method=gear reltol=1e-4
 
 .control
-* Full precision, because steps of 1e-14 s near a stall print as equal times at the default digits
-set numdgt=15
 let ramps = vector(2)
 let ramps[0] = 1u
 let ramps[1] = 1m

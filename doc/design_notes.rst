@@ -468,8 +468,10 @@ These are tool traps, kept here because each one first showed up as a wrong figu
 - wrdata prints 11 significant digits by default. Under the planted swap of vcm_gen's buffer inputs
   the start-up run at slow_cold, code 31 took steps of about 1e-14 s near 293 us, which printed as
   equal times, so the reader refused the record and the sign-off did not count the fault as caught
-  (clean-clone CI run of 3902ab1). The start-up and latch benches set ``numdgt=15``, and with it the
-  same run reads 80 us, not settled.
+  (clean-clone CI run of 3902ab1). The sign-off's own start-up file sets ``numdgt=10``, and
+  ``geoladder/spice.py`` wrote the same for hand runs. Every simulation now prints 16 digits
+  (``set numdgt=15`` in the ``[spice]`` init of ``signoff/channel_filter.toml`` and in the hand runs'
+  start-up file), and with it the same run reads 80 us, not settled.
 - ``meas`` does not take ``vdb(outp,outn)``. The benches form ``db(v(outp)-v(outn))`` with ``let``.
 - A plot name cannot be followed by a dot inside ``$name`` substitution. Write ``{$name}.vector``.
 - PSP gives V_DS and V_DS,sat of a PMOS as positive numbers, so the margin is ``vds - vdss`` for

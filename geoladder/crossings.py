@@ -119,14 +119,8 @@ def run_bench(bench, crossing, folder):
     return found
 
 
-def run_filter(crossing, folder, seed=None):
-    conditions = filterbench.Conditions(crossing.cards(seed), spice.cell_includes(extracted=True), folder)
-    return benches.trim_figures(conditions)
-
-
-def run_thd(crossing, folder):
-    conditions = filterbench.Conditions(crossing.cards(), spice.cell_includes(extracted=True), folder)
-    return benches.thd_figures(conditions)
+def filter_conditions(crossing, folder, seed=None):
+    return filterbench.Conditions(crossing.cards(seed), spice.cell_includes(extracted=True), folder)
 
 
 def one(task):
@@ -137,9 +131,9 @@ def one(task):
             figures = run_bench(item, crossing, folder)
             return kind, item.block, crossing.name, figures, judge(figures, item.limits)
         if kind == "thd":
-            figures = run_thd(crossing, folder)
+            figures = benches.thd_figures(filter_conditions(crossing, folder))
             return kind, item, crossing.name, figures, judge(figures, THD_LIMITS)
-        figures = run_filter(crossing, folder, seed)
+        figures = benches.trim_figures(filter_conditions(crossing, folder, seed))
         return kind, item, crossing.name, figures, judge(figures, FILTER_LIMITS)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         return kind, item if isinstance(item, str) else item.block, crossing.name, None, [f"run failed: {error}"]

@@ -109,10 +109,7 @@ def deck(conditions, code, analysis, sine=(0, 1), options=""):
 
 def ac_response(conditions, code, name, start=1e3, stop=10e6):
     """(freq, gain_db) of v(outp, outn) over v(sig) at one code."""
-    analysis = f"ac dec 40 {start:g} {stop:g}\nlet gain_db = db(v(outp)-v(outn))\nwrdata {name}.txt gain_db"
-    spice.run(deck(conditions, code, analysis, options=FAST_OPTIONS), conditions.folder, name)
-    freq, (gain,) = read_wrdata(conditions.folder / f"{name}.txt", 1)
-    return freq, gain
+    return ac_responses(conditions, [code], name, start, stop)[0]
 
 
 def ac_responses(conditions, codes, name, start=1e3, stop=10e6):

@@ -49,9 +49,10 @@ def header(corner="typical", vdd=None, temp=None, seed=None, process=None, passi
 
 
 def start_up_file(folder):
-    """The kit's start-up file with one thread a run."""
+    """The kit's start-up file with one thread a run, and wrdata at full precision, since a transient's
+    shortest steps print as equal times at fewer digits."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    text = kit.read_text() + "\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+    text = kit.read_text() + "\nset num_threads=1\nset ng_nomodcheck\nset numdgt=15\n"
     (Path(folder) / ".spiceinit").write_text(text)
 
 
