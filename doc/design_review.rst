@@ -326,7 +326,7 @@ it. No limit of the specification was eased by any fix.
        was not there at 1.08 V.
      - a document's figures did not match their source
      - The MIM, rejection, noise, THD, trim and model figures of the datasheet were taken again from
-       the array netlists, the clean-clone sign-off run of 4abfdd7, the records of 475bb91 and the
+       the array netlists, the clean-clone sign-off runs of 4abfdd7 and 126cafc (the same table), the records of 475bb91 and the
        ac bench's runs, and each names its source. The THD margin is now 1.1 dB at 1.08 V.
      - reading of the datasheet against ``cells/`` and the run's table
    * - W15
@@ -405,7 +405,7 @@ it. No limit of the specification was eased by any fix.
        closes the node at DC, which is not built.
      - reading
 
-State in the sign-off run of commit 4abfdd7 by ``.ci/run`` on a clean clone (ladder core drawn folded
+State in the sign-off runs of commits 4abfdd7 and 126cafc (the same tables) by ``.ci/run`` on a clean clone (ladder core drawn folded
 and extracted, bias, DAC and vcm generator schematic). R1 and the 18.4 um capacitor unit give
 0.960 MHz at typical code 16. R2 and V1 give ripple of at most 0.632 dB over every supply and
 temperature crossing of the three corners, and the held cutoff stays within 3.3%. The cell bench
